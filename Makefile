@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIG := signoff/vga24.toml
+
+.PHONY: all tables trim-table check-tables sim test unit signoff crossings clean
+
+all: check-tables
+	$(PYTHON) -m compileall -q vga24 benches
+	signoff validate $(CONFIG)
+
+# generated data, committed with their generators
+tables:
+	$(PYTHON) -m vga24.gmid --folder build/gmid
+
+trim-table:
+	$(PYTHON) -m vga24.tabulate data/trim_table.csv
+
+check-tables:
+	$(PYTHON) -m vga24.tabulate build/trim_table.csv --compare data/trim_table.csv
+
+sim:
+	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) stab --corner tt
+	signoff sim $(CONFIG) idle --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: all unit signoff
+
+crossings:
+	$(PYTHON) -m vga24.crossings
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+"""Wake-up testbench: trim as in production, then pd released with a 100 ps edge
+while a -40 dBm tone at 24 GHz is applied, and the output envelope followed."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from vga24 import measure, spice, sweep, trim  # noqa: E402
+
+RELEASE_NS = 10
+WINDOW_NS = 230
+
+# -40 dBm available from 100 ohm differential is 8.94 mV of EMF amplitude
+TONE = "vsrc srcd 0 dc 0 ac 1 sin(0 8.94m 24e9)"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    minutes = float(os.environ.get("WAKE_MINUTES", "40"))
+    stop_ns = float(os.environ.get("WAKE_STOP_NS", RELEASE_NS + WINDOW_NS))
+
+    reference = sweep.parse(spice.run(sweep.deck(header, netlist, temp, vdd, trims=[]), folder, name="reference"))
+    code = trim.choose(reference["s21_reference"], trim.load_table(ROOT / "data/trim_table.csv"))
+
+    # the same header, hence the same mismatch seed; the die's signature is compared below
+    lines = [".control", "set noaskquit", "set wr_vecnames", "set wr_singlescale"]
+    lines += sweep.signature()
+    lines.append(f"alterparam vdd = {vdd}")
+    lines += ["alterparam asleep = 1", f"alterparam release = {RELEASE_NS}n"]
+    lines += sweep.settings(code, [0, 0, 0], 0, temp)
+    lines += ["save inp inn outp outn", f"tran 2p {stop_ns}n 0 2p",
+              "let vin = v(inp) - v(inn)", "let vout = v(outp) - v(outn)", "wrdata wake.dat vin vout",
+              "alterparam asleep = 0"]
+    lines += sweep.settings(code, [0, 0, 0], 0, temp)
+    lines += [f"ac lin 1 {sweep.FREQUENCY} {sweep.FREQUENCY}",
+              "let g = db(v(outp) - v(outn)) - db(v(inp) - v(inn))", 'echo "gain_ac = $&g"', "quit", ".endc"]
+    deck = (f"* vga24 wake-up\n{sweep.reference_header(header)}.include {netlist}\n"
+            f"{sweep.fixture(TONE)}" + "\n".join(lines) + "\n.end\n")
+    found = sweep.values(spice.run(deck, folder, name="wake", minutes=minutes))
+
+    for name in ("die_iref", "die_drain"):
+        if found.get(name) != reference[name]:
+            sys.exit(f"the wake run is not the trimmed die: {name} {found.get(name)} against {reference[name]}")
+    settle_ns, gain_db = measure.settle(folder / "wake.dat", "vout", "vin", RELEASE_NS, sweep.FREQUENCY)
+    if abs(gain_db - found["gain_ac"]) > 1:
+        sys.exit(f"the settled envelope gives {gain_db:.2f} dB but AC gives {found['gain_ac']:.2f} dB")
+
+    print(f"trim_code = {code}")
+    print(f"gain_ac_db = {found['gain_ac']:.4f}")
+    print(f"settle_ns = {settle_ns:.3f}")
+    print(f"gain_db = {gain_db:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,198 @@
+import csv
+import io
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from vga24 import trim
+from vga24.trim import TrimRefused
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = Path(__file__).resolve().parent / "cases" / "trim_table.csv"
+
+# the case table: S21 at code 6 is 7.8 (ss), 10.0 (tt) and 12.1 dB (ff), every curve linear in code
+S21_SS, S21_TT, S21_FF = 7.8, 10.0, 12.1
+
+
+@pytest.fixture(scope="module")
+def table():
+    return trim.load_table(TABLE)
+
+
+def rewrite(tmp_path, transform, name="table.csv"):
+    """Rewrite the case table through transform(header, rows) -> (header, rows)."""
+    lines = TABLE.read_text().splitlines()
+    rows = list(csv.reader(lines[1:]))
+    header, body = transform(rows[0], rows[1:])
+    text = io.StringIO()
+    csv.writer(text, lineterminator="\n").writerows([header] + body)
+    path = tmp_path / name
+    path.write_text(lines[0] + "\n" + text.getvalue())
+    return path
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "vga24.trim", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+# parts on the process curves
+
+def test_part_on_tt_curve(table):
+    np.testing.assert_allclose(trim.predicted_gain(S21_TT, table), table.gain["tt"], atol=1e-9)
+    assert trim.choose(S21_TT, table) == 7
+
+
+def test_parts_on_ss_and_ff_curves(table):
+    assert trim.choose(S21_SS, table) == 10
+    assert trim.choose(S21_FF, table) == 1
+
+
+def test_part_between_tt_and_ff(table):
+    measured = (S21_TT + S21_FF) / 2
+    expected = (table.gain["tt"] + table.gain["ff"]) / 2
+    np.testing.assert_allclose(trim.predicted_gain(measured, table), expected, atol=1e-9)
+    code = trim.choose(measured, table)
+    assert code == 4
+    assert trim.choose(S21_FF, table) < code < trim.choose(S21_TT, table)
+
+
+def test_part_between_ss_and_tt(table):
+    measured = S21_SS + 0.25 * (S21_TT - S21_SS)
+    expected = 0.75 * table.gain["ss"] + 0.25 * table.gain["tt"]
+    np.testing.assert_allclose(trim.predicted_gain(measured, table), expected, atol=1e-9)
+    assert trim.choose(measured, table) == 9
+
+
+# ends of the range
+
+def test_very_slow_part_is_extrapolated_and_accepted(table):
+    weight = (4.0 - S21_SS) / (S21_TT - S21_SS)
+    expected = table.gain["ss"] + weight * (table.gain["tt"] - table.gain["ss"])
+    np.testing.assert_allclose(trim.predicted_gain(4.0, table), expected, atol=1e-9)
+    assert trim.choose(4.0, table) == 15
+    assert trim.choose(5.0, table) == 14
+
+
+def test_very_fast_part_is_extrapolated_and_accepted(table):
+    weight = (12.8 - S21_TT) / (S21_FF - S21_TT)
+    expected = table.gain["tt"] + weight * (table.gain["ff"] - table.gain["tt"])
+    np.testing.assert_allclose(trim.predicted_gain(12.8, table), expected, atol=1e-9)
+    assert trim.choose(12.8, table) == 0
+    assert trim.predicted_gain(12.8, table)[0] == pytest.approx(14.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("measured", [1.0, 14.0, 30.0, -20.0, math.nan, math.inf, -math.inf])
+def test_refused(table, measured):
+    with pytest.raises(TrimRefused):
+        trim.choose(measured, table)
+
+
+def test_refusal_is_a_value_error():
+    assert issubclass(TrimRefused, ValueError)
+
+
+# ties and column order
+
+def test_tie_takes_the_lower_code(tmp_path):
+    def flat(header, rows):
+        for row in rows:
+            code = int(row[0])
+            row[header.index("gain_tt")] = f"{13.75 + 0.5 * (code - 6):.3f}"
+        return header, rows
+
+    table = trim.load_table(rewrite(tmp_path, flat))
+    assert trim.choose(S21_TT, table) == 6
+
+
+def test_column_order_does_not_matter(tmp_path, table):
+    def reverse(header, rows):
+        return header[::-1], [row[::-1] for row in rows]
+
+    shuffled = trim.load_table(rewrite(tmp_path, reverse))
+    for measured in (4.0, S21_SS, 9.0, S21_TT, 11.05, S21_FF, 12.8):
+        assert trim.choose(measured, shuffled) == trim.choose(measured, table)
+
+
+def test_parts_are_ordered_by_their_s21(tmp_path, table):
+    def swap(header, rows):
+        names = {"s21_ss": "s21_ff", "s21_ff": "s21_ss", "gain_ss": "gain_ff", "gain_ff": "gain_ss"}
+        return [names.get(name, name) for name in header], rows
+
+    swapped = trim.load_table(rewrite(tmp_path, swap))
+    assert swapped.s21["ss"][trim.REFERENCE_CODE] == S21_FF
+    for measured in (4.0, 6.0, S21_SS, 9.0, S21_TT, 11.05, S21_FF, 12.8):
+        assert trim.choose(measured, swapped) == trim.choose(measured, table)
+        np.testing.assert_allclose(trim.predicted_gain(measured, swapped),
+                                   trim.predicted_gain(measured, table), atol=1e-9)
+
+
+# garbled tables
+
+def drop_column(name):
+    def transform(header, rows):
+        index = header.index(name)
+        return header[:index] + header[index + 1:], [row[:index] + row[index + 1:] for row in rows]
+    return transform
+
+
+def set_entry(code, name, text):
+    def transform(header, rows):
+        rows[code][header.index(name)] = text
+        return header, rows
+    return transform
+
+
+@pytest.mark.parametrize("transform", [
+    drop_column("gain_ff"),
+    drop_column("s21_tt"),
+    drop_column("code"),
+    lambda header, rows: (header, rows[:-1]),
+    lambda header, rows: (header, rows + [rows[-1]]),
+    lambda header, rows: (header, rows[1:] + rows[:1]),
+    set_entry(3, "code", "3.5"),
+    set_entry(9, "gain_ss", "nan"),
+    set_entry(9, "s21_ff", "inf"),
+    set_entry(2, "gain_tt", ""),
+    set_entry(2, "gain_tt", "1.2.3"),
+    lambda header, rows: (header + ["s21_sf"], [row + ["1.0"] for row in rows]),
+    lambda header, rows: (header, rows[:4] + [rows[4][:-1]] + rows[5:]),
+    set_entry(6, "s21_ss", "10.000"),
+])
+def test_garbled_table_fails(tmp_path, transform):
+    with pytest.raises(ValueError):
+        trim.load_table(rewrite(tmp_path, transform))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        trim.load_table(tmp_path / "none.csv")
+
+
+def test_load_keeps_the_source_line(table):
+    assert table.source.startswith("hand-written test table")
+    assert len(table.gain["tt"]) == 16 and table.gain["ff"][15] == 21.1
+
+
+# command line
+
+def test_cli():
+    done = run_cli(S21_TT, "--table", TABLE)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["code = 7", "predicted_gain_db = 14.1500"]
+
+
+@pytest.mark.parametrize("measured", ["1.0", "14.0", "nan", "inf"])
+def test_cli_refuses(measured):
+    done = run_cli(measured, "--table", TABLE)
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_cli_bad_table(tmp_path):
+    assert run_cli(S21_TT, "--table", tmp_path / "none.csv").returncode != 0
+    garbled = rewrite(tmp_path, drop_column("gain_tt"))
+    assert run_cli(S21_TT, "--table", garbled).returncode != 0

@@ -1,0 +1,362 @@
+"""Figures that the benches print, computed from ngspice wrdata files."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+NS = 1e-9
+FINAL_WINDOW = 20 * NS
+SETTLE_DB = 1.0
+POINTS_PER_PERIOD = 32
+BASELINE = 0.2 * NS
+KICK_FLOOR = 1e-6
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class Record:
+    """One wrdata file: the scale column and the vectors by lower-case name."""
+
+    def __init__(self, path, scale_name, scale, vectors):
+        self.path = Path(path)
+        self.scale_name = scale_name
+        self.scale = scale
+        self.vectors = vectors
+
+    def _vector(self, name):
+        key = name.lower()
+        if key not in self.vectors:
+            raise MeasureError(f"{self.path}: no column {name} (has {', '.join(self.vectors)})")
+        values = self.vectors[key]
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{self.path}: column {name} holds non-finite values")
+        return values
+
+    def real(self, name):
+        values = self._vector(name)
+        if np.iscomplexobj(values):
+            raise MeasureError(f"{self.path}: column {name} is complex, a real vector was expected")
+        return values
+
+    def complex(self, name):
+        return self._vector(name).astype(complex)
+
+
+def read_wrdata(path):
+    """Read a file written by wrdata with wr_vecnames and wr_singlescale set.
+
+    ngspice 45 writes a complex vector as two columns, real then imaginary, both headed by the
+    vector's name, so two equal adjacent names are read as one complex vector. Leading lines
+    starting with '#' are skipped.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1)
+             if line.strip()]
+    while lines and lines[0][1].lstrip().startswith("#"):
+        lines.pop(0)
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # header
+    header = lines[0][1].split()
+    try:
+        float(header[0])
+    except ValueError:
+        pass
+    else:
+        raise MeasureError(f"{path}: no header line of vector names (set wr_vecnames)")
+    if len(header) < 2:
+        raise MeasureError(f"{path}: header names no vector")
+
+    # data
+    rows = []
+    for number, line in lines[1:]:
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns against {len(header)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line") from None
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    data = np.array(rows)
+
+    # columns to vectors
+    scale_name = header[0].lower()
+    vectors = {}
+    column = 1
+    while column < len(header):
+        name = header[column].lower()
+        if name == scale_name:
+            raise MeasureError(f"{path}: scale {name} repeated (set wr_singlescale)")
+        if name in vectors:
+            raise MeasureError(f"{path}: vector {name} written twice")
+        if column + 1 < len(header) and header[column + 1].lower() == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+
+    scale = data[:, 0]
+    if not np.all(np.isfinite(scale)):
+        raise MeasureError(f"{path}: scale holds non-finite values")
+    if np.any(np.diff(scale) < 0):
+        raise MeasureError(f"{path}: scale {scale_name} is not increasing")
+    return Record(path, scale_name, scale, vectors)
+
+
+def _strict(time, *signals):
+    """Drop repeated time points (keeping the last) so that interpolation is defined."""
+    keep = np.append(np.diff(time) > 0, True)
+    return (time[keep],) + tuple(signal[keep] for signal in signals)
+
+
+def _window(time, signal, start, stop):
+    """Time points and values of the piecewise-linear signal on [start, stop], ends included."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return points, np.interp(points, time, signal)
+
+
+def envelope(time, signal, freq, points=POINTS_PER_PERIOD):
+    """Amplitude of the tone at freq by I/Q demodulation with a one-period boxcar.
+
+    The signal is first interpolated onto a uniform grid of points per period, because ngspice
+    writes a variable time step. The interpolation is a cubic spline, since a linear one loses
+    amplitude by the square of the local step and leaves a ripple of about 0.1% at 40 points per
+    period. Returns the window centres and the amplitudes.
+    """
+    time, signal = _strict(np.asarray(time, float), np.asarray(signal, float))
+    step = 1.0 / (freq * points)
+    count = int(math.floor((time[-1] - time[0]) / step)) + 1
+    if count < 2 * points:
+        raise MeasureError("record shorter than two periods of the tone")
+    grid = time[0] + step * np.arange(count)
+    values = CubicSpline(time, signal)(grid)
+
+    # demodulate
+    phase = 2 * np.pi * freq * grid
+    inphase = np.concatenate(([0.0], np.cumsum(values * np.cos(phase))))
+    quadrature = np.concatenate(([0.0], np.cumsum(values * np.sin(phase))))
+    mean_i = (inphase[points:] - inphase[:-points]) / points
+    mean_q = (quadrature[points:] - quadrature[:-points]) / points
+    centres = grid[:count - points + 1] + 0.5 * (points - 1) * step
+    return centres, 2 * np.hypot(mean_i, mean_q)
+
+
+def settle(time, output, inp, release, freq):
+    """settle_ns and gain_db of the output envelope after release (time and release in seconds)."""
+    time = np.asarray(time, float)
+    period = 1.0 / freq
+
+    # the tone must be resolved after release
+    after = time[1:] > release
+    if after.any() and np.max(np.diff(time)[after]) > period / 8:
+        raise MeasureError(f"time step {np.max(np.diff(time)[after]) / 1e-12:.3g} ps after release "
+                           f"exceeds an eighth of the tone period")
+
+    centres, env_out = envelope(time, output, freq)
+    _, env_in = envelope(time, inp, freq)
+    end = centres[-1]
+    if release < time[0] or release > end - FINAL_WINDOW:
+        raise MeasureError(f"release at {release / NS:.4g} ns leaves no 20 ns final window "
+                           f"in a record ending at {end / NS:.4g} ns")
+
+    # final values
+    last = centres >= end - FINAL_WINDOW
+    final_out = float(np.mean(env_out[last]))
+    final_in = float(np.mean(env_in[last]))
+    if not final_out > 0 or not final_in > 0:
+        raise MeasureError("final envelope is zero")
+
+    # last excursion beyond 1 dB
+    low = final_out * 10 ** (-SETTLE_DB / 20)
+    high = final_out * 10 ** (SETTLE_DB / 20)
+    outside = (centres >= release) & ((env_out < low) | (env_out > high))
+    if outside.any():
+        index = int(np.flatnonzero(outside)[-1])
+        crossing = centres[index]
+        if index + 1 < len(centres):
+            bound = low if env_out[index] < low else high
+            fraction = (env_out[index] - bound) / (env_out[index] - env_out[index + 1])
+            crossing += fraction * (centres[index + 1] - centres[index])
+        if end - crossing < FINAL_WINDOW:
+            raise MeasureError(f"record ends {(end - crossing) / NS:.4g} ns after the last excursion, "
+                               f"20 ns are needed")
+        settle_time = crossing - release
+    else:
+        settle_time = 0.0
+
+    return {"settle_ns": float(settle_time / NS), "gain_db": 20 * math.log10(final_out / final_in)}
+
+
+def mu(s11, s12, s21, s22):
+    """Edwards-Sinsky stability factor of the output port."""
+    s11, s12, s21, s22 = (np.asarray(value, complex) for value in (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+def mu_worst(records):
+    """Least mu over every frequency of every record: (mu_min, frequency in Hz, record index)."""
+    worst = None
+    for index, record in enumerate(records):
+        values = mu(*(record.complex(name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")))
+        if np.any(np.isnan(values)):
+            raise MeasureError(f"{record.path}: mu is undefined at some frequency")
+        point = int(np.argmin(values))
+        if worst is None or values[point] < worst[0]:
+            worst = (float(values[point]), float(record.scale[point]), index)
+    if worst is None:
+        raise MeasureError("no S-parameter file given")
+    if not math.isfinite(worst[0]):
+        raise MeasureError("mu is not finite at its minimum")
+    return worst
+
+
+def kick_ringing(time, signal, kick):
+    """A(a, b) for the windows (0, 1), (1, 2) and (4, 5) ns after a kick at time kick (seconds)."""
+    time, signal = _strict(np.asarray(time, float), np.asarray(signal, float))
+    if kick - BASELINE < time[0] or kick + 5 * NS > time[-1]:
+        raise MeasureError(f"kick at {kick / NS:.4g} ns: the record from {time[0] / NS:.4g} to "
+                           f"{time[-1] / NS:.4g} ns must cover 0.2 ns before it to 5 ns after it")
+
+    points, values = _window(time, signal, kick - BASELINE, kick)
+    baseline = np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / BASELINE
+
+    ringing = {}
+    for start, stop in ((0, 1), (1, 2), (4, 5)):
+        _, values = _window(time, signal, kick + start * NS, kick + stop * NS)
+        ringing[(start, stop)] = float(np.max(np.abs(values - baseline)))
+    return ringing
+
+
+def growth(kicks):
+    """growth and decay over kicks given as (time, signal, kick time in seconds)."""
+    if not kicks:
+        raise MeasureError("no kick given")
+    growths, decays = [], []
+    for index, (time, signal, kick) in enumerate(kicks):
+        ringing = kick_ringing(time, signal, kick)
+        if ringing[(0, 1)] < KICK_FLOOR:
+            raise MeasureError(f"kick {index} at {kick / NS:.4g} ns shows no response")
+        growths.append(ringing[(1, 2)] / ringing[(0, 1)])
+        decays.append(ringing[(4, 5)] / max(ringing[(1, 2)], KICK_FLOOR))
+    return {"growth": max(growths), "decay": max(decays),
+            "worst_kick": int(np.argmax(growths)), "worst_decay_kick": int(np.argmax(decays))}
+
+
+def nf_db(onoise_v_per_rthz, gain_emf, rs_ohm, temp_c):
+    """Noise figure against a 290 K source from .noise run at temp_c."""
+    for name, value in (("output noise", onoise_v_per_rthz), ("gain", gain_emf),
+                        ("source resistance", rs_ohm)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be positive and finite, got {value}")
+    kelvin = temp_c + 273.15
+    if not (math.isfinite(kelvin) and kelvin > 0):
+        raise MeasureError(f"temperature {temp_c} C is not physical")
+
+    output = onoise_v_per_rthz ** 2
+    source = gain_emf ** 2 * 4 * BOLTZMANN * kelvin * rs_ohm
+
+    # allow for rounding in the last digits of the simulator's output
+    if output < source * (1 - 1e-9):
+        raise MeasureError(f"output noise {output:.4g} V^2/Hz is below the source's own {source:.4g}")
+    added = max(output - source, 0.0)
+    return 10 * math.log10(1 + added / (gain_emf ** 2 * 4 * BOLTZMANN * T0 * rs_ohm))
+
+
+def at_frequency(record, values, freq):
+    """Linear interpolation of values at freq on the record's frequency scale."""
+    scale = record.scale
+    if not scale[0] <= freq <= scale[-1]:
+        raise MeasureError(f"{record.path}: {freq:.4g} Hz outside {scale[0]:.4g} to {scale[-1]:.4g} Hz")
+    return float(np.interp(freq, scale, values))
+
+
+def _print(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
+def _kick(text):
+    name, _, value = text.rpartition(":")
+    if not name:
+        raise argparse.ArgumentTypeError(f"kick {text} is not NAME:T_NS")
+    try:
+        return name, float(value) * NS
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"kick {text} is not NAME:T_NS") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m vga24.measure",
+                                     description="Bench figures from ngspice wrdata files.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("settle", help="envelope settling after power-down release")
+    command.add_argument("file")
+    command.add_argument("--out", required=True, help="differential output vector")
+    command.add_argument("--in", dest="inp", required=True, help="differential input vector")
+    command.add_argument("--release", type=float, required=True, help="release time in ns")
+    command.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
+
+    command = commands.add_parser("mu", help="least stability factor mu over S-parameter files")
+    command.add_argument("files", nargs="+")
+
+    command = commands.add_parser("growth", help="ringing growth and decay after current kicks")
+    command.add_argument("file")
+    command.add_argument("--kick", type=_kick, action="append", required=True,
+                         help="NAME:T_NS, the observed vector and the kick time; worst_kick counts from 0")
+
+    command = commands.add_parser("nf", help="noise figure from .noise and AC files")
+    command.add_argument("noise_file")
+    command.add_argument("ac_file")
+    command.add_argument("--noise", default="onoise_spectrum", help="output noise density vector")
+    command.add_argument("--out", required=True, help="AC output vector")
+    command.add_argument("--freq", type=float, required=True, help="frequency in Hz")
+    command.add_argument("--temp", type=float, required=True, help="simulation temperature in C")
+    command.add_argument("--rs", type=float, default=100.0, help="source resistance in ohm")
+    command.add_argument("--emf", type=float, default=1.0, help="AC magnitude of the source EMF")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "settle":
+            record = read_wrdata(args.file)
+            figures = settle(record.scale, record.real(args.out), record.real(args.inp),
+                             args.release * NS, args.freq)
+        elif args.command == "mu":
+            worst, freq, _ = mu_worst([read_wrdata(path) for path in args.files])
+            figures = {"mu_min": worst, "mu_freq_ghz": freq / 1e9}
+        elif args.command == "growth":
+            record = read_wrdata(args.file)
+            figures = growth([(record.scale, record.real(name), kick) for name, kick in args.kick])
+        else:
+            noise = read_wrdata(args.noise_file)
+            ac = read_wrdata(args.ac_file)
+            density = at_frequency(noise, noise.real(args.noise), args.freq)
+            gain = at_frequency(ac, np.abs(ac.complex(args.out)), args.freq) / args.emf
+            figures = {"nf_db": nf_db(density, gain, args.rs, args.temp)}
+    except (ValueError, OSError) as error:
+        print(f"measure {args.command}: {error}", file=sys.stderr)
+        return 1
+    _print(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+"""Small-signal sweeps of the whole macro over trim and gain codes, in one ngspice session.
+
+The reference point (27 C, 1.2 V) and the judged point share one session, so that
+both see the same die, mismatch draw included.
+"""
+
+import re
+
+from vga24 import spice
+
+REFERENCE_CODE = 6
+GAIN_CODES = ("000", "100", "110", "111")
+FREQUENCY = 24e9
+
+SOURCE = "vsrc srcd 0 dc 0 ac {1-sp}"
+
+FIXTURE = """
+.include cells/vga_core.sp
+.include cells/vga24.sp
+.include benches/harness.sp
+
+.param sp=0 asleep=0 release=10n g1=0 g2=0 g3=0 t0=0 t1=0 t2=0 t3=0
+
+xsupply vdd 0 supply
+xdut inp inn outp outn gain1 gain2 gain3 trim0 trim1 trim2 trim3 pd vdd 0 vga24
+* pd is held low, or with asleep=1 released with a 100 ps edge
+vpd pdd 0 pwl(0 {asleep*vdd} {release} {asleep*vdd} {release+100p} 0)
+rpd pdd pd 1k
+vg1 gain1d 0 {g1*vdd}
+rg1 gain1d gain1 1k
+vg2 gain2d 0 {g2*vdd}
+rg2 gain2d gain2 1k
+vg3 gain3d 0 {g3*vdd}
+rg3 gain3d gain3 1k
+vt0 trim0d 0 {t0*vdd}
+rt0 trim0d trim0 1k
+vt1 trim1d 0 {t1*vdd}
+rt1 trim1d trim1 1k
+vt2 trim2d 0 {t2*vdd}
+rt2 trim2d trim2 1k
+vt3 trim3d 0 {t3*vdd}
+rt3 trim3d trim3 1k
+
+* with sp=0 a 100 ohm differential source and the 50 fF mixer load, with sp=1
+* the tester's 100 ohm differential ports and no mixer
+{source}
+rsrc srcd d1 {sp > 0.5 ? 1e12 : 100}
+vport1 p1 0 dc 0 ac {sp} portnum 1 z0 100
+rport1 p1 d1 {sp > 0.5 ? 1e-3 : 1e12}
+xbalin d1 inp inn 0 balun
+vport2 p2 0 dc 0 ac 0 portnum 2 z0 100
+rport2 p2 d2 {sp > 0.5 ? 1e-3 : 1e12}
+xbalout d2 outp outn cmout balun
+clp outp 0 {sp > 0.5 ? 1e-18 : 50f}
+cln outn 0 {sp > 0.5 ? 1e-18 : 50f}
+"""
+
+
+def fixture(source=SOURCE):
+    return FIXTURE.replace("{source}", source)
+
+
+def bits(code):
+    return [(code >> k) & 1 for k in range(4)]
+
+
+def settings(trim, gain, sp, temp=None):
+    lines = [f"alterparam t{k} = {bit}" for k, bit in enumerate(bits(trim))]
+    lines += [f"alterparam g{k + 1} = {bit}" for k, bit in enumerate(gain)]
+    lines += [f"alterparam sp = {sp}", "reset"]
+    # reset reloads the deck's .temp, so the judged temperature is set again after it
+    if temp is not None:
+        lines.append(f"option temp = {temp}")
+    return lines
+
+
+def signature():
+    """Operating point at the reference, printed so that two runs can show they hold one die."""
+    return settings(REFERENCE_CODE, [0, 0, 0], 0) + [
+        "op", "let die_iref = v(xdut.iref)", "let die_drain = v(xdut.xcore.xstage1.dp) - v(xdut.xcore.xstage1.dn)",
+        'echo "die_iref = $&die_iref"', 'echo "die_drain = $&die_drain"']
+
+
+def control(temp, vdd, trims=range(16), gains=GAIN_CODES, noise=True, tester=False):
+    """Control lines: the tester's S21 and the pin gain at the reference code at 27 C and 1.2 V,
+    then the pin gain of every trim and gain code (and noise at maximum gain) at temp and vdd,
+    and with tester the S21 of every trim code there too."""
+    lines = [".control", "set noaskquit"]
+    lines += settings(REFERENCE_CODE, "000", 1) + [f"sp lin 1 {FREQUENCY} {FREQUENCY}",
+                                               "let s21 = db(s_2_1)", 'echo "s21_reference = $&s21"']
+    lines += settings(REFERENCE_CODE, "000", 0) + [f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+                                               "let g = db(v(outp) - v(outn)) - db(v(inp) - v(inn))",
+                                               'echo "gain_reference = $&g"']
+    lines += signature()
+    lines.append(f"alterparam vdd = {vdd}")
+    for trim in trims:
+        for gain in gains:
+            lines += settings(trim, [int(c) for c in gain], 0, temp)
+            lines += [f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+                      "let g = db(v(outp) - v(outn)) - db(v(inp) - v(inn))",
+                      f'echo "gain_t{trim}_g{gain} = $&g"']
+            if tester and gain == "000":
+                lines += settings(trim, [0, 0, 0], 1, temp) + [
+                    f"sp lin 1 {FREQUENCY} {FREQUENCY}", "let s21 = db(s_2_1)", f'echo "s21_t{trim} = $&s21"']
+            if noise and gain == "000":
+                lines += ["let e = mag(v(outp) - v(outn))", f'echo "emf_t{trim} = $&e"',
+                          f"noise v(outp,outn) vsrc lin 1 {FREQUENCY} {FREQUENCY}",
+                          "let n = onoise_spectrum", f'echo "onoise_t{trim} = $&n"']
+    lines += ["quit", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def reference_header(header):
+    """The point's header moved to 27 C and 1.2 V, models and mismatch seed kept."""
+    if not (re.search(r"(?m)^\.temp ", header) and re.search(r"(?m)^\.param vdd=", header)):
+        raise ValueError("the header holds no .temp or .param vdd line to replace")
+    reference = re.sub(r"(?m)^\.temp .*$", ".temp 27", header)
+    return re.sub(r"(?m)^\.param vdd=.*$", ".param vdd=1.2", reference)
+
+
+def deck(header, netlist, temp, vdd, **options):
+    """A whole deck: header rewritten to 27 C and 1.2 V for the reference, then the sweep."""
+    reference = reference_header(header)
+    return f"* vga24 trim sweep\n{reference}.include {netlist}\n{fixture()}{control(temp, vdd, **options)}.end\n"
+
+
+def values(text):
+    """{name: value} of the lines that the control sections echo."""
+    return {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)\s*$", text)}
+
+
+def parse(text):
+    """The echoed values of a sweep; fails where the reference measurement is missing."""
+    found = values(text)
+    if "s21_reference" not in found or "gain_reference" not in found:
+        raise RuntimeError("the sweep printed no reference measurement")
+    return found
+
+
+def gains(found, trim):
+    return [found[f"gain_t{trim}_g{code}"] for code in GAIN_CODES]

@@ -1,0 +1,128 @@
+"""Production trim: one measured |Sdd21| at code 6 in, a trim code out."""
+
+import argparse
+import csv
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = ROOT / "data" / "trim_table.csv"
+
+PARTS = ("tt", "ss", "ff")
+CODES = tuple(range(16))
+REFERENCE_CODE = 6
+TARGET_DB = 14.0
+ACCEPT_DB = (12.5, 15.5)
+TIE_DB = 1e-9
+
+
+class TrimRefused(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Table:
+    source: str
+    s21: dict
+    gain: dict
+
+
+def load_table(path=TABLE):
+    """Read the trim table: code, s21_PART and gain_PART for every part, codes 0 to 15 in order."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    notes = [line for line in lines if line.lstrip().startswith("#")]
+    rows = [row for row in csv.reader(line for line in lines
+                                      if line.strip() and not line.lstrip().startswith("#"))]
+    if not rows:
+        raise ValueError(f"{path}: no header")
+
+    # header
+    header = [name.strip() for name in rows[0]]
+    expected = ["code"] + [f"s21_{part}" for part in PARTS] + [f"gain_{part}" for part in PARTS]
+    missing = [name for name in expected if name not in header]
+    unknown = [name for name in header if name not in expected]
+    if missing or unknown or len(set(header)) != len(header):
+        raise ValueError(f"{path}: columns {header}, expected {expected} in any order")
+
+    # body
+    columns = {name: [] for name in header}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(header):
+            raise ValueError(f"{path}: row {number} has {len(row)} fields against {len(header)}")
+        for name, text in zip(header, row):
+            try:
+                value = float(text)
+            except ValueError:
+                raise ValueError(f"{path}: row {number}, {name}: {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise ValueError(f"{path}: row {number}, {name} is not finite")
+            columns[name].append(value)
+    if columns["code"] != [float(code) for code in CODES]:
+        raise ValueError(f"{path}: codes {columns['code']} are not exactly 0 to 15 in order")
+
+    table = Table(source=notes[0].lstrip("# ").strip() if notes else "",
+                  s21={part: np.array(columns[f"s21_{part}"]) for part in PARTS},
+                  gain={part: np.array(columns[f"gain_{part}"]) for part in PARTS})
+    references = sorted(table.s21[part][REFERENCE_CODE] for part in PARTS)
+    if any(upper - lower <= 0 for lower, upper in zip(references, references[1:])):
+        raise ValueError(f"{path}: two parts share one S21 at code {REFERENCE_CODE}")
+    return table
+
+
+def predicted_gain(measured_s21_db, table):
+    """Pin gain in dB at every code, interpolated between the parts by S21 at the reference code."""
+    if not math.isfinite(measured_s21_db):
+        raise TrimRefused(f"measured S21 {measured_s21_db} is not finite")
+
+    # two nearest parts, outermost pair beyond the ends
+    ordered = sorted(PARTS, key=lambda part: table.s21[part][REFERENCE_CODE])
+    lower, upper = (ordered[0], ordered[1]) \
+        if measured_s21_db <= table.s21[ordered[1]][REFERENCE_CODE] else (ordered[1], ordered[2])
+
+    x_lower = table.s21[lower][REFERENCE_CODE]
+    x_upper = table.s21[upper][REFERENCE_CODE]
+    weight = (measured_s21_db - x_lower) / (x_upper - x_lower)
+    return table.gain[lower] + weight * (table.gain[upper] - table.gain[lower])
+
+
+def choose(measured_s21_db, table):
+    """Trim code whose predicted pin gain is nearest the target, the lower code on a tie."""
+    gains = predicted_gain(measured_s21_db, table)
+    accepted = (gains >= ACCEPT_DB[0]) & (gains <= ACCEPT_DB[1])
+    if not accepted.any():
+        raise TrimRefused(f"measured S21 {measured_s21_db:.3f} dB: predicted gain spans "
+                          f"{gains.min():.2f} to {gains.max():.2f} dB, no code reaches "
+                          f"{ACCEPT_DB[0]} to {ACCEPT_DB[1]} dB")
+    distance = np.abs(gains - TARGET_DB)
+    return int(np.flatnonzero(distance <= distance.min() + TIE_DB)[0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m vga24.trim",
+                                     description="Trim code from the measured |Sdd21| at code 6.")
+    parser.add_argument("measured", type=float, metavar="MEASURED_DB",
+                        help="|Sdd21| in dB at 24 GHz, 27 C, 1.2 V, gain code 000, trim code 6")
+    parser.add_argument("--table", default=str(TABLE), metavar="PATH")
+    args = parser.parse_args(argv)
+
+    try:
+        table = load_table(args.table)
+        code = choose(args.measured, table)
+    except TrimRefused as error:
+        print(f"trim refused: {error}", file=sys.stderr)
+        return 1
+    except (ValueError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 2
+    print(f"code = {code}")
+    print(f"predicted_gain_db = {predicted_gain(args.measured, table)[code]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
