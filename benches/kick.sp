@@ -58,6 +58,9 @@ foreach g 0 1 2 3
     alterparam g3 = $&on3
     alterparam trim = $t
     reset
+    * the trapezoidal rule adds no numerical damping of its own, which gear
+    * integration does, so a weakly damped ring is not hidden
+    option method=trap
     tran 2p 49n 0 2p
     let k0 = v(xdut.cas1p) - v(xdut.cas1n)
     let k1 = (v(xdut.cas1p) + v(xdut.cas1n))/2

@@ -34,7 +34,8 @@ def main():
     lines.append(f"alterparam vdd = {vdd}")
     lines += ["alterparam asleep = 1", f"alterparam release = {RELEASE_NS}n"]
     lines += sweep.settings(code, [0, 0, 0], 0, temp)
-    lines += ["save inp inn outp outn", f"tran 2p {stop_ns}n 0 2p",
+    # gear integration damps the tanks numerically (1 dB of envelope at 2 ps steps), the trapezoidal rule does not
+    lines += ["option method=trap", "save inp inn outp outn", f"tran 2p {stop_ns}n 0 2p",
               "let vin = v(inp) - v(inn)", "let vout = v(outp) - v(outn)", "wrdata wake.dat vin vout",
               "alterparam asleep = 0"]
     lines += sweep.settings(code, [0, 0, 0], 0, temp)

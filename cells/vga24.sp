@@ -41,8 +41,8 @@ xc12n out1n in2n cap_cmim w=20u l=20u
 * stage 2 load tanks, 50 fF of mixer input outside, about 350 ohm shunt
 xlload2p vdd outp vss coil l=500p
 xlload2n vdd outn vss coil l=500p
-xrload2p vdd outp vss rppd w=2u l=1.8u b=0
-xrload2n vdd outn vss rppd w=2u l=1.8u b=0
+xrload2p vdd outp vss rppd w=2u l=1.4u b=0
+xrload2n vdd outn vss rppd w=2u l=1.4u b=0
 
 * stage 2 gate coils
 * 0.3 nH near 33 GHz. a 110 ohm shunt, since a lighter one leaves the output

@@ -13,7 +13,7 @@ xrcas iref icas rd vss sg13_lv_nmos w=1.15u l=0.13u
 * leaving about 0.1 V for the icas source. 100 uA keeps the node near 3 kohm, so a
 * common-mode kick on the cascode gates relaxes within 0.5 ns
 xcd icas icas ns vss sg13_lv_nmos w=2u l=0.13u
-xrs ns vss vss rppd w=1u l=6.5u b=0
+xrs ns vss vss rppd w=1u l=8.5u b=0
 
 * bias outputs
 * the gate coils of both stages return to icas itself. vbias feeds the CS gate

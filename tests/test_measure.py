@@ -135,6 +135,13 @@ def settle_signals(amplitude, stop=150 * NS, gain=4.0, seed=1):
     return time, out, inp
 
 
+def test_envelope_amplitude():
+    time = uneven_time(5 * NS)
+    centres, amplitude = measure.envelope(time, 0.37 * np.sin(2 * np.pi * F0 * time + 0.4) + 0.1, F0)
+    assert centres[0] == pytest.approx(time[0] + 0.5 * (31 / 32) / F0)
+    np.testing.assert_allclose(amplitude, 0.37, rtol=1e-4)
+
+
 def rising(release, tau):
     return lambda time: np.where(time > release, 1 - np.exp(-(time - release) / tau), 0.0)
 
@@ -142,7 +149,7 @@ def rising(release, tau):
 def test_settle_exponential():
     release, tau = 10 * NS, 10 * NS
     time, out, inp = settle_signals(rising(release, tau))
-    result = measure.settle(time, out, inp, release, F0)
+    result = measure.envelope_settling(time, out, inp, release, F0)
     assert result["settle_ns"] == pytest.approx(10 * math.log(1 / (1 - ONE_DB_LOW)), abs=0.05)
     assert result["gain_db"] == pytest.approx(20 * math.log10(4), abs=0.01)
 
@@ -150,7 +157,7 @@ def test_settle_exponential():
 def test_settle_swapped_in_out_gives_loss():
     release = 10 * NS
     time, out, inp = settle_signals(rising(release, 10 * NS))
-    result = measure.settle(time, inp, out, release, F0)
+    result = measure.envelope_settling(time, inp, out, release, F0)
     assert result["gain_db"] == pytest.approx(-20 * math.log10(4), abs=0.01)
 
 
@@ -161,7 +168,7 @@ def test_settle_late_dip_sets_the_time():
         return rising(release, 2 * NS)(time) * (1 - 0.3 * np.exp(-((time - dip) / (0.5 * NS)) ** 2))
 
     time, out, inp = settle_signals(amplitude)
-    result = measure.settle(time, out, inp, release, F0)
+    result = measure.envelope_settling(time, out, inp, release, F0)
     width = 0.5 * math.sqrt(math.log(0.3 / (1 - ONE_DB_LOW)))
     assert result["settle_ns"] == pytest.approx(60 + width, abs=0.05)
 
@@ -173,7 +180,7 @@ def test_settle_late_overshoot_sets_the_time():
         return rising(release, 2 * NS)(time) * (1 + 0.3 * np.exp(-((time - bump) / (0.5 * NS)) ** 2))
 
     time, out, inp = settle_signals(amplitude)
-    result = measure.settle(time, out, inp, release, F0)
+    result = measure.envelope_settling(time, out, inp, release, F0)
     width = 0.5 * math.sqrt(math.log(0.3 / (10 ** (1 / 20) - 1)))
     assert result["settle_ns"] == pytest.approx(40 + width, abs=0.05)
 
@@ -182,34 +189,34 @@ def test_settle_ignores_offset_and_harmonic():
     release, tau = 10 * NS, 10 * NS
     time, out, inp = settle_signals(rising(release, tau))
     out = out + 0.005 + 0.02 * np.cos(2 * np.pi * 2 * F0 * time)
-    result = measure.settle(time, out, inp, release, F0)
+    result = measure.envelope_settling(time, out, inp, release, F0)
     assert result["settle_ns"] == pytest.approx(10 * math.log(1 / (1 - ONE_DB_LOW)), abs=0.05)
     assert result["gain_db"] == pytest.approx(20 * math.log10(4), abs=0.01)
 
 
 def test_settle_never_outside():
     time, out, inp = settle_signals(lambda time: np.ones_like(time), stop=40 * NS)
-    assert measure.settle(time, out, inp, 10 * NS, F0)["settle_ns"] == 0.0
+    assert measure.envelope_settling(time, out, inp, 10 * NS, F0)["settle_ns"] == 0.0
 
 
 def test_settle_record_too_short_fails():
     release = 10 * NS
     time, out, inp = settle_signals(rising(release, 10 * NS), stop=45 * NS)
     with pytest.raises(MeasureError, match="after the last excursion"):
-        measure.settle(time, out, inp, release, F0)
+        measure.envelope_settling(time, out, inp, release, F0)
 
 
 def test_settle_zero_output_fails():
     time, out, inp = settle_signals(lambda time: np.zeros_like(time), stop=40 * NS)
     with pytest.raises(MeasureError, match="zero"):
-        measure.settle(time, out, inp, 10 * NS, F0)
+        measure.envelope_settling(time, out, inp, 10 * NS, F0)
 
 
 def test_settle_coarse_step_fails():
     time = np.arange(0, 40 * NS, 10e-12)
     tone = np.cos(2 * np.pi * F0 * time)
     with pytest.raises(MeasureError, match="time step"):
-        measure.settle(time, tone, tone, 10 * NS, F0)
+        measure.envelope_settling(time, tone, tone, 10 * NS, F0)
 
 
 def test_settle_cli(tmp_path):
@@ -221,6 +228,9 @@ def test_settle_cli(tmp_path):
     assert set(found) == {"settle_ns", "gain_db"}
     assert found["settle_ns"] == pytest.approx(22.19, abs=0.05)
     assert found["gain_db"] == pytest.approx(12.04, abs=0.01)
+    assert measure.settle(path, "v(ind)", "v(outd)", 10, F0)[1] == pytest.approx(-12.04, abs=0.01)
+    assert figures(run_cli("settle", "wake.dat", "--folder", tmp_path, "--out", "v(outd)", "--in", "v(ind)",
+                           "--release", 10, "--freq", F0)) == found
 
     assert run_cli("settle", path, "--out", "v(nothere)", "--in", "v(ind)",
                    "--release", 10, "--freq", F0).returncode != 0
@@ -283,6 +293,15 @@ def test_mu_worst_of_files_in_both_orders(tmp_path):
         assert found == pytest.approx({"mu_min": 1 / 0.64, "mu_freq_ghz": 40.0}, rel=1e-5)
 
 
+def test_mu_wildcard_in_folder(tmp_path):
+    freqs = np.array([1e9, 30e9, 60e9])
+    sp_file(tmp_path / "stab_a.dat", freqs, 0, 0.5, 0.5, 0)
+    sp_file(tmp_path / "stab_b.dat", freqs, 0, 0.7, 0.7, 0)
+    found = figures(run_cli("mu", "stab_*.dat", "--folder", tmp_path))
+    assert found["mu_min"] == pytest.approx(1 / 0.49, rel=1e-5)
+    assert run_cli("mu", "none_*.dat", "--folder", tmp_path).returncode != 0
+
+
 def test_mu_missing_column_fails(tmp_path):
     path = write_wrdata(tmp_path / "three.dat", "frequency", [1e9, 2e9],
                         {"s_1_1": np.zeros(2) + 0j, "s_2_1": np.ones(2) + 0j, "s_1_2": np.ones(2) + 0j})
@@ -335,6 +354,23 @@ def test_growth_hidden_mode_growing_exponentially():
     assert result["decay"] > 1
 
 
+def test_decay_floor_is_one_percent_of_the_first_response():
+    time = uneven_time(12 * NS)
+    kick = 2 * NS
+    elapsed = np.maximum(time - kick, 0)
+    fast = damped(time, kick, 0.1, 1 / (0.1 * NS), 20e9)
+    peak = measure.kick_ringing(time, fast, kick)[(0, 1)]
+
+    # a drift that grows but stays under 1% of the first response is below the floor
+    drift = 0.002 * peak * elapsed / NS
+    below = measure.growth([(time, fast + drift, kick)])
+    assert below["decay"] == pytest.approx(0.002 * 5 / 0.01, rel=0.02)
+
+    # the same drift ten times larger is above it and shows its growth
+    above = measure.growth([(time, fast + 10 * drift, kick)])
+    assert above["decay"] == pytest.approx(5 / 2, rel=0.02)
+
+
 def test_growth_worst_kick_in_both_orders(tmp_path):
     time = uneven_time(14 * NS)
     quick = damped(time, 2 * NS, 0.05, 2 / NS, 3e9)
@@ -351,6 +387,22 @@ def test_growth_worst_kick_in_both_orders(tmp_path):
         found = figures(run_cli("growth", path, *arguments))
         assert found["growth"] == pytest.approx(math.exp(-0.2), rel=2e-3)
         assert found["worst_kick"] == index
+
+
+def test_growth_worst_file_in_both_orders(tmp_path):
+    time = uneven_time(10 * NS)
+    mild = write_wrdata(tmp_path / "kick_g0.dat", "time", time,
+                        {"k0": damped(time, 1 * NS, 0.05, 1 / NS, 3e9), "k1": damped(time, 3 * NS, 0.05, 2 / NS, 3e9)})
+    ringing = write_wrdata(tmp_path / "kick_g1.dat", "time", time,
+                           {"k0": damped(time, 1 * NS, 0.05, 2 / NS, 3e9), "k1": damped(time, 3 * NS, 0.05, 0.3 / NS, 3e9)})
+    for paths, index in (([mild, ringing], 1), ([ringing, mild], 0)):
+        found = figures(run_cli("growth", *paths, "--kick", "k0:1", "--kick", "k1:3"))
+        assert found["growth"] == pytest.approx(math.exp(-0.3), rel=2e-3)
+        assert found["decay"] == pytest.approx(math.exp(-0.9), rel=2e-3)
+        assert (found["worst_kick"], found["worst_file"]) == (1, index)
+        assert (found["decay_kick"], found["decay_file"]) == (1, index)
+    found = figures(run_cli("growth", "kick_*.dat", "--folder", tmp_path, "--kick", "k0:1", "--kick", "k1:3"))
+    assert found["worst_file"] == 1
 
 
 def test_growth_kick_too_close_to_the_end_fails(tmp_path):

@@ -1,7 +1,9 @@
 """Figures that the benches print, computed from ngspice wrdata files."""
 
 import argparse
+import glob
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -17,6 +19,7 @@ SETTLE_DB = 1.0
 POINTS_PER_PERIOD = 32
 BASELINE = 0.2 * NS
 KICK_FLOOR = 1e-6
+DECAY_FLOOR = 0.01
 
 
 class MeasureError(ValueError):
@@ -157,7 +160,7 @@ def envelope(time, signal, freq, points=POINTS_PER_PERIOD):
     return centres, 2 * np.hypot(mean_i, mean_q)
 
 
-def settle(time, output, inp, release, freq):
+def envelope_settling(time, output, inp, release, freq):
     """settle_ns and gain_db of the output envelope after release (time and release in seconds)."""
     time = np.asarray(time, float)
     period = 1.0 / freq
@@ -201,6 +204,13 @@ def settle(time, output, inp, release, freq):
         settle_time = 0.0
 
     return {"settle_ns": float(settle_time / NS), "gain_db": 20 * math.log10(final_out / final_in)}
+
+
+def settle(path, output, inp, release_ns, freq):
+    """(settle_ns, gain_db) from a wrdata transient file, the release time in ns."""
+    record = read_wrdata(path)
+    figures = envelope_settling(record.scale, record.real(output), record.real(inp), release_ns * NS, freq)
+    return figures["settle_ns"], figures["gain_db"]
 
 
 def mu(s11, s12, s21, s22):
@@ -255,9 +265,12 @@ def growth(kicks):
         if ringing[(0, 1)] < KICK_FLOOR:
             raise MeasureError(f"kick {index} at {kick / NS:.4g} ns shows no response")
         growths.append(ringing[(1, 2)] / ringing[(0, 1)])
-        decays.append(ringing[(4, 5)] / max(ringing[(1, 2)], KICK_FLOOR))
+        # below 1% of the first response the 1 to 2 ns window holds the drift of earlier
+        # kicks and of slow bias nodes, not the kicked loop
+        floor = max(KICK_FLOOR, DECAY_FLOOR * ringing[(0, 1)])
+        decays.append(ringing[(4, 5)] / max(ringing[(1, 2)], floor))
     return {"growth": max(growths), "decay": max(decays),
-            "worst_kick": int(np.argmax(growths)), "worst_decay_kick": int(np.argmax(decays))}
+            "worst_kick": int(np.argmax(growths)), "decay_kick": int(np.argmax(decays))}
 
 
 def nf_db(onoise_v_per_rthz, gain_emf, rs_ohm, temp_c):
@@ -288,6 +301,21 @@ def at_frequency(record, values, freq):
     return float(np.interp(freq, scale, values))
 
 
+def _paths(patterns, folder):
+    """Resolve file arguments against folder, expanding wildcards, since a post script may get no shell."""
+    paths = []
+    for pattern in patterns:
+        full = pattern if os.path.isabs(pattern) else os.path.join(folder, pattern)
+        if any(mark in pattern for mark in "*?["):
+            found = sorted(glob.glob(full))
+            if not found:
+                raise MeasureError(f"no file matches {full}")
+            paths += found
+        else:
+            paths.append(full)
+    return paths
+
+
 def _print(figures):
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
@@ -306,24 +334,27 @@ def _kick(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vga24.measure",
                                      description="Bench figures from ngspice wrdata files.")
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="folder of relative file names (default $SIGNOFF_DIR, else the current one)")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("settle", help="envelope settling after power-down release")
+    command = commands.add_parser("settle", parents=[common], help="envelope settling after power-down release")
     command.add_argument("file")
     command.add_argument("--out", required=True, help="differential output vector")
     command.add_argument("--in", dest="inp", required=True, help="differential input vector")
     command.add_argument("--release", type=float, required=True, help="release time in ns")
     command.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
 
-    command = commands.add_parser("mu", help="least stability factor mu over S-parameter files")
-    command.add_argument("files", nargs="+")
+    command = commands.add_parser("mu", parents=[common], help="least stability factor mu over S-parameter files")
+    command.add_argument("files", nargs="+", help="files or wildcard patterns")
 
-    command = commands.add_parser("growth", help="ringing growth and decay after current kicks")
-    command.add_argument("file")
+    command = commands.add_parser("growth", parents=[common], help="ringing growth and decay after current kicks")
+    command.add_argument("files", nargs="+", help="files or wildcard patterns, each holding every kick")
     command.add_argument("--kick", type=_kick, action="append", required=True,
-                         help="NAME:T_NS, the observed vector and the kick time; worst_kick counts from 0")
+                         help="NAME:T_NS, the observed vector and the kick time; kicks and files count from 0")
 
-    command = commands.add_parser("nf", help="noise figure from .noise and AC files")
+    command = commands.add_parser("nf", parents=[common], help="noise figure from .noise and AC files")
     command.add_argument("noise_file")
     command.add_argument("ac_file")
     command.add_argument("--noise", default="onoise_spectrum", help="output noise density vector")
@@ -336,18 +367,24 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "settle":
-            record = read_wrdata(args.file)
-            figures = settle(record.scale, record.real(args.out), record.real(args.inp),
-                             args.release * NS, args.freq)
+            settle_ns, gain_db = settle(*_paths([args.file], args.folder), args.out, args.inp,
+                                        args.release, args.freq)
+            figures = {"settle_ns": settle_ns, "gain_db": gain_db}
         elif args.command == "mu":
-            worst, freq, _ = mu_worst([read_wrdata(path) for path in args.files])
+            worst, freq, _ = mu_worst([read_wrdata(path) for path in _paths(args.files, args.folder)])
             figures = {"mu_min": worst, "mu_freq_ghz": freq / 1e9}
         elif args.command == "growth":
-            record = read_wrdata(args.file)
-            figures = growth([(record.scale, record.real(name), kick) for name, kick in args.kick])
+            records = [read_wrdata(path) for path in _paths(args.files, args.folder)]
+            kicks = [(record.scale, record.real(name), kick) for record in records for name, kick in args.kick]
+            found = growth(kicks)
+            count = len(args.kick)
+            figures = {"growth": found["growth"], "decay": found["decay"],
+                       "worst_kick": found["worst_kick"] % count, "worst_file": found["worst_kick"] // count,
+                       "decay_kick": found["decay_kick"] % count, "decay_file": found["decay_kick"] // count}
         else:
-            noise = read_wrdata(args.noise_file)
-            ac = read_wrdata(args.ac_file)
+            noise_path, ac_path = _paths([args.noise_file, args.ac_file], args.folder)
+            noise = read_wrdata(noise_path)
+            ac = read_wrdata(ac_path)
             density = at_frequency(noise, noise.real(args.noise), args.freq)
             gain = at_frequency(ac, np.abs(ac.complex(args.out)), args.freq) / args.emf
             figures = {"nf_db": nf_db(density, gain, args.rs, args.temp)}

@@ -1,0 +1,51 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause and the fix. Figures are from the first-cut
+schematic at tt with ideal stand-in currents for vga_bias and vga_trim, unless the entry
+says otherwise.
+
+Cascode bias set by a triode device
+-----------------------------------
+The first vcas generator stacked a diode at the cascode density over an NMOS with its gate
+at the replica's gate. Its drain voltage is set only by the small difference in output
+conductance, so vcas came out at 1.74 V with 0.4 um and 0.77 V with 0.6 um, leaving the CS
+drains at 0.06 V. The lower device was replaced by an rppd, so that vcas is one cascode
+VGS plus icas times a fixed resistor.
+
+Slow common-mode relaxation of the cascode gates
+------------------------------------------------
+With 20 uA through 8.3 kohm and 0.3 pF of decoupling on each cascode-gate line, a
+common-mode kick on the cascode gates relaxed with a time constant near 4 ns, so the kick
+growth figure reached 0.45 (stage 1) and 0.63 (stage 2) against the 0.3 limit. Nothing
+rang, but the node was too slow to prove the loop damped. icas is now 100 uA into a 2 um
+diode over 1.7 kohm, the gate coils of both stages return to that node directly, and the
+node carries no decoupling, so it sits near 3 kohm and 0.15 pF. Growth fell to 0.08.
+
+Output port negative resistance near 35 GHz
+-------------------------------------------
+With a 300 ohm shunt across the stage-2 gate coils, the output port showed |S22| up to 1.16
+between 32 and 37 GHz and the least mu was 0.82. The boosted cascode presents negative
+resistance at its drain above the gate-coil resonance. The shunt was lowered to about
+110 ohm, which costs 0.7 dB of gain and lifts the least mu above 1.1.
+
+Input negative resistance at minimum gain
+-----------------------------------------
+After stage 1 was widened to 76 um for noise, the input showed a few ohm of negative
+resistance at 24 GHz (|S11| 1.04 at code 111, mu -1.56). Cgd of the CS device couples the
+boosted cascode's source impedance back to the gate. The 10 kohm gate bias resistors of
+stage 1 could not hold it, and 600 ohm can, for 0.2 dB of noise figure.
+
+Noise figure of the first cut
+-----------------------------
+The first cut, with equal 50 um stages, gave 9.9 dB at tt, with most of the noise from the
+stage-2 cascodes, whose gate coil is damped hard, and from stage 1's own channel noise.
+Raising stage-1 gain (0.5 kohm load shunt) gave 9.1 dB. Widening stage 1 to 76 um at the
+same density, with 1.5 times its current, gave 8.0 dB before the input shunt and 8.2 dB
+after it. The row is open, with these three attempts recorded in signoff/pending.
+
+Floating substrate pin in a scratch deck
+----------------------------------------
+An rppd whose body pin went to an undriven node made the operating point singular.
+ngspice then fell back to a transient operating point and, in one run, did not finish
+within ten minutes. Every kit resistor in the macro takes vss as its body.
