@@ -10,10 +10,10 @@ xcinp inp in1p cap_cmim w=20u l=20u
 xcinn inn in1n cap_cmim w=20u l=20u
 
 * CS gate bias from vbias
-* about 600 ohm at the stage-1 gates. the boosted cascode gives the input a few
-* ohm of negative resistance through Cgd, and this shunt keeps it positive at every gain code
-xrg1p vbias in1p vss rppd w=0.5u l=1.2u b=0
-xrg1n vbias in1n vss rppd w=0.5u l=1.2u b=0
+* about 300 ohm at the stage-1 gates. the boosted cascode gives the input a few
+* ohm of negative resistance through Cgd at high trim codes, and this shunt keeps it positive
+xrg1p vbias in1p vss rppd w=1u l=1u b=0
+xrg1n vbias in1n vss rppd w=1u l=1u b=0
 * 10 kohm at stage 2
 xrg2p vbias in2p vss rppd w=0.5u l=19u b=0
 xrg2n vbias in2n vss rppd w=0.5u l=19u b=0
@@ -27,10 +27,10 @@ xrload1p vdd out1p vss rppd w=2u l=4u b=0
 xrload1n vdd out1n vss rppd w=2u l=4u b=0
 
 * stage 1 gate coils
-* 0.2 nH resonates with the cascode gate near 35 GHz. the 300 ohm shunt across
+* 0.15 nH resonates with the cascode gate near 40 GHz. the 300 ohm shunt across
 * each coil damps the gate loop in both modes
-xlgate1p cas1p vcas vss coil l=200p
-xlgate1n cas1n vcas vss coil l=200p
+xlgate1p cas1p vcas vss coil l=150p
+xlgate1n cas1n vcas vss coil l=150p
 xrgate1p cas1p vcas vss rppd w=2u l=2.2u b=0
 xrgate1n cas1n vcas vss rppd w=2u l=2.2u b=0
 

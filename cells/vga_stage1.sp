@@ -8,7 +8,7 @@ xcsn dn inn vss vss sg13_lv_nmos w=76u l=0.13u ng=38
 
 * boosted cascodes
 * same density as the CS pair, so one vcas sets both drains near 0.2 V.
-* about 100 fF of gate capacitance per side resonates with the 0.2 nH gate coil near 35 GHz
+* about 100 fF of gate capacitance per side resonates with the 0.15 nH gate coil near 40 GHz
 xcasp outp casp dp vss sg13_lv_nmos w=76u l=0.13u ng=38
 xcasn outn casn dn vss sg13_lv_nmos w=76u l=0.13u ng=38
 

@@ -371,6 +371,21 @@ def test_decay_floor_is_one_percent_of_the_first_response():
     assert above["decay"] == pytest.approx(5 / 2, rel=0.02)
 
 
+def test_drift_before_the_kick_is_not_ringing():
+    time = uneven_time(12 * NS)
+    kick = 3 * NS
+    fast = damped(time, kick, 0.1, 1 / (0.1 * NS), 20e9)
+    drift = -1e-3 * (time - kick) / NS
+    result = measure.growth([(time, fast + drift, kick)])
+    clean = measure.growth([(time, fast, kick)])
+    assert result["decay"] == pytest.approx(clean["decay"], abs=1e-3)
+    assert result["growth"] == pytest.approx(clean["growth"], abs=1e-3)
+
+    # a drift that starts with the kick is the kick's own response and counts
+    late = np.where(time > kick, drift, 0)
+    assert measure.growth([(time, fast + late, kick)])["decay"] > 1
+
+
 def test_growth_worst_kick_in_both_orders(tmp_path):
     time = uneven_time(14 * NS)
     quick = damped(time, 2 * NS, 0.05, 2 / NS, 3e9)

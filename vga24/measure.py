@@ -17,7 +17,7 @@ NS = 1e-9
 FINAL_WINDOW = 20 * NS
 SETTLE_DB = 1.0
 POINTS_PER_PERIOD = 32
-BASELINE = 0.2 * NS
+BASELINE = 0.8 * NS
 KICK_FLOOR = 1e-6
 DECAY_FLOOR = 0.01
 
@@ -243,15 +243,17 @@ def kick_ringing(time, signal, kick):
     time, signal = _strict(np.asarray(time, float), np.asarray(signal, float))
     if kick - BASELINE < time[0] or kick + 5 * NS > time[-1]:
         raise MeasureError(f"kick at {kick / NS:.4g} ns: the record from {time[0] / NS:.4g} to "
-                           f"{time[-1] / NS:.4g} ns must cover 0.2 ns before it to 5 ns after it")
+                           f"{time[-1] / NS:.4g} ns must cover {BASELINE / NS:g} ns before it to 5 ns after it")
 
-    points, values = _window(time, signal, kick - BASELINE, kick)
-    baseline = np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / BASELINE
+    # the baseline is the straight line through the 0.8 ns before the kick, so the drift
+    # left by an earlier kick on a slow bias node is not read as this kick's ringing
+    grid = np.linspace(kick - BASELINE, kick - BASELINE / 100, 200)
+    slope, offset = np.polyfit((grid - kick) / NS, np.interp(grid, time, signal), 1)
 
     ringing = {}
     for start, stop in ((0, 1), (1, 2), (4, 5)):
-        _, values = _window(time, signal, kick + start * NS, kick + stop * NS)
-        ringing[(start, stop)] = float(np.max(np.abs(values - baseline)))
+        points, values = _window(time, signal, kick + start * NS, kick + stop * NS)
+        ringing[(start, stop)] = float(np.max(np.abs(values - offset - slope * (points - kick) / NS)))
     return ringing
 
 
