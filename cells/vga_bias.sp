@@ -6,8 +6,8 @@ xpdinvn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * beta multiplier
 * the PMOS unit is 2 um by 0.5 um at 3.1 uA, gm/ID near 14 (data/gmid/pmos.csv), two units
-* a branch. K = 4 over 12 kohm. rhigh takes about 45% of it, so the resistor falls when hot
-* and gm rises about 1000 ppm/K against the coils' metal
+* a branch. K = 4 over 12.6 kohm. rhigh takes about a quarter of it, so the resistor falls
+* when hot and gm rises against the coils' metal. a larger share left the held gain 3 dB low at -40 C
 xp1a n1 vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xp1b n1 vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xp2a vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
@@ -17,11 +17,11 @@ xn2a vbp n1 nr vss sg13_lv_nmos w=2u l=1u
 xn2b vbp n1 nr vss sg13_lv_nmos w=2u l=1u
 xn2c vbp n1 nr vss sg13_lv_nmos w=2u l=1u
 xn2d vbp n1 nr vss sg13_lv_nmos w=2u l=1u
-xrh nr nm vss rhigh w=1u l=4.4u b=0
-xrp nm vss vss rppd w=1u l=30u b=0
+xrh nr nm vss rhigh w=1u l=2u b=0
+xrp nm vss vss rppd w=1u l=37u b=0
 
 * outputs
-* iref is ten units, 31 uA at tt. icas is forty units, about 110 uA, so that vcas
+* iref is ten units, 37 uA at tt. icas is forty units, about 125 uA, so that vcas
 * sits near 3 kohm. its device keeps only 0.1 V at ss, 1.08 V, -40 C, where it leaves saturation
 xpo0 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo1 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
