@@ -33,7 +33,25 @@ not drawn yet, so every figure below is from the schematic.
 
 ## Results
 
-RESULTS_TABLE
+| Figure | tt value | Row | Limit | Run |
+|---|---|---|---|---|
+| mu_min | 1.146 | stability | at least 1 | signoff run, schematic |
+| growth | 0.091 (27 C) | kick_growth | at most 0.3 | signoff run, schematic |
+| decay | 1.001 (27 C) | kick_decay | at most 1 | signoff run, schematic, open |
+| gain_db | 14.42 | gain_trimmed | 12 to 16 dB | signoff run, schematic |
+| gain_untrimmed_db | 16.74 | gain_untrimmed | printed | signoff run, schematic |
+| range_db | 18.76 | gain_range | at least 15 dB | signoff run, schematic |
+| nf_db | 7.27 | noise_figure | at most 8 dB | signoff run, schematic |
+| settle_ns | 144.4 | wake_up | at most 200 ns | signoff run, schematic |
+| gain_db (wake) | 14.18 | function_tt | 12 to 16 dB | signoff run, schematic |
+| idd_ma | 22.96 | supply_current | at most 20 mA | signoff run, schematic, open |
+| ipd_ua | 0.325 (125 C) | power_down_current | at most 5 uA | signoff run, schematic |
+| iref_ratio | 1.000 to 1.0001 | startup | 0.9 to 1.1 | signoff run, schematic |
+
+Every value is from `signoff run signoff/vga24.toml` on 2026-12-22, on the schematic with
+estimated wire loads, at tt (1.2 V, 27 C unless a temperature is given). The worst values over
+all corners, and the rows still open, are in signoff/pending. The model rows (model_gain,
+model_p1db) have no value yet because the model is not built.
 
 ## Commands
 
