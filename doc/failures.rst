@@ -49,3 +49,23 @@ Floating substrate pin in a scratch deck
 An rppd whose body pin went to an undriven node made the operating point singular.
 ngspice then fell back to a transient operating point and, in one run, did not finish
 within ten minutes. Every kit resistor in the macro takes vss as its body.
+
+Envelope gain 1 dB short in the wake transient
+----------------------------------------------
+The first wake run gave 12.98 dB from the settled envelope against 14.01 dB from AC at the same
+codes, so the command refused it. Gear integration at 2 ps steps damps the resonant tanks
+numerically. The wake and kick testbenches now integrate with the trapezoidal rule, and the
+envelope then came within 0.25 dB of AC.
+
+Held gain low at -40 C
+----------------------
+With rhigh taking about 45% of the reference resistor, the current rose 2.3 times from -40 to
+125 C and the gain held from the 27 C trim fell to 10.9 dB at tt and -40 C. Cutting the rhigh
+share to a quarter gave 12.2 dB, and to 8% gave 12.3 dB, so the cold loss is not only the
+reference's slope. The row stays open.
+
+Supply current over the limit
+-----------------------------
+At trim 15 the macro draws 23.0 mA at tt and 25.0 mA at ss_hot against 20 mA. Widening stage 1
+for noise, with its current, and the smaller rhigh share, which raised iref to 37 uA at tt, both
+added to it. The row stays open.
