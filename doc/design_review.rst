@@ -62,7 +62,7 @@ Findings
      - serious
      - 2 ps steps, saved nodes only, a 10 ns slice timed first, faults aimed at short benches.
      - CI minutes printed by .ci/run
-     - timed on the schematic: a 10 ns slice after release took 9 s with the reference run, the whole 240 ns run 76 s
+     - timed on the schematic with ideal stand-in bias currents: a 10 ns slice after release took 9 s with the reference run, the whole 240 ns run 76 s; the full sign-off run took 9.5 minutes on 8 cores
    * - M1
      - Trim 15 draws 1.3 times the reference current.
      - minor
