@@ -8,10 +8,10 @@ xrcs rd iref vss vss sg13_lv_nmos w=1.15u l=0.13u
 xrcas iref icas rd vss sg13_lv_nmos w=1.15u l=0.13u
 
 * cascode bias
-* icas sees one cascode VGS at the stage density plus icas across 1.7 kohm of rppd,
-* which puts the CS drains near 0.17 V. this keeps vcas under 1 V at ss, 1.08 V, -40 C,
-* leaving about 0.1 V for the icas source. 100 uA keeps the node near 3 kohm, so a
-* common-mode kick on the cascode gates relaxes within 0.5 ns
+* icas sees one cascode VGS at the stage density plus icas across 2.2 kohm of rppd,
+* which puts the CS drains near 0.3 V at tt. the icas source is left with little headroom
+* at ss, 1.08 V, -40 C. about 100 uA keeps the node near 3 kohm, so a common-mode kick
+* on the cascode gates relaxes within 0.5 ns
 xcd icas icas ns vss sg13_lv_nmos w=2u l=0.13u
 xrs ns vss vss rppd w=1u l=8.5u b=0
 

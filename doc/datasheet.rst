@@ -73,5 +73,5 @@ envelope lies outside 1 dB of its final value.
 
 Margins
 -------
-vcas is one cascode VGS plus 0.2 V above vss. At ss, 1.08 V and -40 C it sits near 0.9 V and
+vcas is one cascode VGS plus about 0.3 V above vss at tt. At ss, 1.08 V and -40 C it sits near 0.9 V and
 leaves about 0.1 V across the icas source, which is below that device's saturation voltage.
