@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/vga24.toml
 
-.PHONY: all tables trim-table check-tables sim test unit signoff crossings clean
+.PHONY: all tables trim-table check-tables sim share bias test unit signoff crossings clean
 
 all: check-tables
 	$(PYTHON) -m compileall -q vga24 benches
@@ -21,6 +21,14 @@ sim:
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) stab --corner tt
 	signoff sim $(CONFIG) idle --corner tt
+
+# bias block testbench over process, temperature and supply
+bias:
+	$(PYTHON) benches/bias.py --folder build/bias
+
+# stage-2 dump share at 24 GHz, dumps present and removed
+share:
+	$(PYTHON) benches/share.py
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-vga24 stability factor between 100 ohm differential ports
+vga24 four-port S-parameters for differential and common-mode mu
 .include cells/vga_core.sp
 .include cells/vga24.sp
 .include benches/harness.sp
@@ -23,11 +23,15 @@ rt2 trim2d trim2 1k
 vt3 trim3d 0 {t3*vdd}
 rt3 trim3d trim3 1k
 
-* 100 ohm differential ports through ideal baluns
-vport1 d1 0 dc 0 ac 1 portnum 1 z0 100
-xbalin d1 inp inn 0 balun
-vport2 d2 0 dc 0 ac 0 portnum 2 z0 100
-xbalout d2 outp outn cmout balun
+* single-ended 50 ohm ports, inputs 1 and 2, outputs 3 and 4, which the post
+* script combines into 100 ohm differential and 25 ohm common-mode ports
+* the inputs are coupled on chip, the outputs sit at vdd and get DC blocks
+vport1 inp 0 dc 0 ac 1 portnum 1 z0 50
+vport2 inn 0 dc 0 ac 0 portnum 2 z0 50
+cblockp outp portp 10n
+cblockn outn portn 10n
+vport3 portp 0 dc 0 ac 0 portnum 3 z0 50
+vport4 portn 0 dc 0 ac 0 portnum 4 z0 50
 
 .control
 set wr_vecnames
@@ -48,8 +52,10 @@ foreach g 0 1 2 3
           alterparam t1 = $b1
           alterparam t0 = $b0
           reset
-          sp lin 60 1e9 60e9
-          wrdata stab_g{$g}_t{$b3}{$b2}{$b1}{$b0}.dat s_1_1 s_2_1 s_1_2 s_2_2
+          * the narrowest dip of mu is about 2.5 GHz wide at 2% above its floor, so
+          * 0.5 GHz steps find the least value within about 0.1%
+          sp lin 119 1e9 60e9
+          wrdata stab_g{$g}_t{$b3}{$b2}{$b1}{$b0}.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
         end
       end
     end

@@ -17,12 +17,12 @@ rt1 high trim1 1k
 rt2 high trim2 1k
 rt3 0 trim3 1k
 
-xbias ibias vcas vbp pd vdd 0 vga_bias
+xbias ibias vbp pd vdd 0 vga_bias
 vsense ibias iref 0
 xtrim iref vbp trim0 trim1 trim2 trim3 pd vdd 0 vga_trim
-xmirror iref vcas vbias vdump pd vdd 0 vga_mirror
+xmirror iref vcas1 vcas2 pd vdd 0 vga_mirror
 
-.nodeset v(xbias.n1)=0.6 v(vbp)=0.65
+.nodeset v(xbias.n1)=0.65 v(vbp)=0.7
 
 .control
 op
@@ -34,7 +34,7 @@ alterparam ramp = 1
 reset
 tran 10n 14u 0 10n
 let ratio = i(vsense)[length(i(vsense)) - 1] / $good
-if $good > 3.1e-6
+if $good > 11e-6
   echo "iref_ratio = $&ratio"
 end
 
@@ -44,7 +44,7 @@ alterparam asleep = 1
 reset
 tran 0.1n 1u 0 1n
 let ratio = i(vsense)[length(i(vsense)) - 1] / $good
-if $good > 3.1e-6
+if $good > 11e-6
   echo "iref_ratio = $&ratio"
 end
 let good_ua = 1e6*$good

@@ -1,28 +1,37 @@
-.subckt vga_bias iref icas vbp pd vdd vss
+.subckt vga_bias iref vbp pd vdd vss
 
 * power-down inverter
 xpdinvp pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpdinvn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* beta multiplier
-* the PMOS unit is 2 um by 0.5 um at 3.1 uA, gm/ID near 14 (data/gmid/pmos.csv), two units
-* a branch. K = 4 over 12.6 kohm. rhigh takes about a quarter of it, so the resistor falls
-* when hot and gm rises against the coils' metal. a larger share left the held gain 3 dB low at -40 C
-xp1a n1 vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-xp1b n1 vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-xp2a vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-xp2b vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-xn1 n1 n1 vss vss sg13_lv_nmos w=2u l=1u
-xn2a vbp n1 nr vss sg13_lv_nmos w=2u l=1u
-xn2b vbp n1 nr vss sg13_lv_nmos w=2u l=1u
-xn2c vbp n1 nr vss sg13_lv_nmos w=2u l=1u
-xn2d vbp n1 nr vss sg13_lv_nmos w=2u l=1u
-xrh nr nm vss rhigh w=1u l=2u b=0
-xrp nm vss vss rppd w=1u l=37u b=0
+* constant-gm core
+* the pair has the CS devices' length and xn1 runs at their density (about 29 uA/um),
+* so the CS gm follows 1/R. a long-channel pair with rsil in R was tried and rejected,
+* because no blend gave both ends of the gm curve over temperature. rhigh is about
+* a quarter of R, so that gm rises about 7% from 27 to 125 C against the coils' metal
+xp1 n1 vbp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=9
+xp2 vbp vbp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=9
+xn1 n1 n1 vss vss sg13_lv_nmos w=1u l=0.13u
+xn2 x2 n1 nr vss sg13_lv_nmos w=8u l=0.13u ng=8
+xrh nr nm vss rhigh w=2u l=1.31u b=0
+xrp nm vss vss rppd w=1u l=9.7u b=0
 
-* outputs
-* iref is ten units, 37 uA at tt. icas is forty units, about 125 uA, so that vcas
-* sits near 3 kohm. its device keeps only 0.1 V at ss, 1.08 V, -40 C, where it leaves saturation
+* cascode bias
+* without xcas the drain of xn2 follows vdd and moves iref about 3.5% per 0.1 V.
+* nc sits one VGS (xnd, near the xn1 density) plus a drop that tracks the drop across R
+xcas vbp nc x2 vss sg13_lv_nmos w=20u l=0.5u ng=4
+xp3 nc vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3
+xrbh nc nb vss rhigh w=2u l=1.55u b=0
+xrbp nb nd vss rppd w=1u l=11.5u b=0
+xnd nd nd vss vss sg13_lv_nmos w=0.25u l=0.13u
+
+* supply compensation
+* the 0.5 um PMOS units, short for a fast wake, still raise iref about 3.5% per 0.1 V.
+* a current from vdd into R, cut in power-down, takes that back at every corner
+xswc vc pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrc vc nr vss rhigh w=0.5u l=45u b=0
+
+* output
 xpo0 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo1 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo2 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
@@ -33,16 +42,35 @@ xpo6 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo7 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo8 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo9 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-xpc icas vbp vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20
+xpo10 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo11 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo12 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo13 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo14 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo15 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo16 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo17 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo18 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo19 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo20 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo21 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo22 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo23 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo24 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo25 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo26 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo27 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo28 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo29 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 
 * start-up
-* st is pulled up weakly and held low by the sense device once n1 carries current.
+* st is pulled up and held low by the sense device once xn1 carries current.
 * pd cuts the pull-up and grounds st, so neither the injector nor the sense branch
 * draws current in power-down
-xsup st pd vdd vdd sg13_lv_pmos w=0.15u l=10u
-xsense st n1 vss vss sg13_lv_nmos w=1u l=0.5u
+xsup st pd vdd vdd sg13_lv_pmos w=0.15u l=2u
+xsense st n1 vss vss sg13_lv_nmos w=1u l=0.13u
 xsoff st pd vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinj vbp st vss vss sg13_lv_nmos w=0.3u l=0.5u
+xinj vbp st vss vss sg13_lv_nmos w=1u l=0.13u
 
 * power-down
 xpuvbp vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -1,15 +1,22 @@
 .subckt vga_stage1 inp inn outp outn casp casn vss
 
 * common-source pair
-* 3.4 mA per side at about 45 uA/um, gm/ID near 8 (data/gmid/nmos.csv, L 0.13 um).
-* 1.5 times the stage-2 width and current, since its gm sets most of the noise figure
-xcsp dp inp vss vss sg13_lv_nmos w=76u l=0.13u ng=38
-xcsn dn inn vss vss sg13_lv_nmos w=76u l=0.13u ng=38
+* 2.3 mA per side at trim 6, 29 uA/um, gm near 20 mS. 2 um fingers, the replica's own
+xcsp dp inp vss vss sg13_lv_nmos w=80u l=0.13u ng=40
+xcsn dn inn vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 
 * boosted cascodes
-* same density as the CS pair, so one vcas sets both drains near 0.2 V.
-* about 100 fF of gate capacitance per side resonates with the 0.15 nH gate coil near 40 GHz
-xcasp outp casp dp vss sg13_lv_nmos w=76u l=0.13u ng=38
-xcasn outn casn dn vss sg13_lv_nmos w=76u l=0.13u ng=38
+* gates return to vcas1 (vdd) through the gate coils, so each CS drain sits one
+* cascode VGS below vdd. about 90 fF of gate resonates with 0.15 nH near 40 GHz
+xcasp outp casp dp vss sg13_lv_nmos w=80u l=0.13u ng=40
+xcasn outn casn dn vss sg13_lv_nmos w=80u l=0.13u ng=40
+
+* neutralisation
+* about 34 fF from each drain to the opposite gate, near the CS device's Cgd, which
+* otherwise carries the boosted cascode's source impedance back to the input as
+* negative resistance (ff, -40 C, trim 15). 4 um leaves it, 6 um over-neutralises
+* near 45 GHz
+xneup dn inp cap_cmim w=4.75u l=4.75u
+xneun dp inn cap_cmim w=4.75u l=4.75u
 
 .ends vga_stage1

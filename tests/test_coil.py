@@ -8,8 +8,11 @@ from vga24 import spice
 
 COIL = spice.ROOT / "cells" / "coil.sp"
 MACRO = spice.ROOT / "cells" / "vga24.sp"
-FIXED = ("0.15n", "0.3n", "0.6n", "1.0n", "1.4n")
-RANGE = (100e-12, 1.5e-9)
+FIXED = ("0.1n", "0.15n", "0.3n", "0.45n", "0.6n")
+RANGE = (100e-12, 600e-12)
+# self-resonance, one port: above twice the band's top, and the 0.3 nH coil's own value
+RESONANCE = (52e9, 130e9)
+RESONANCE_300P = (73e9, 3e9)
 FREQUENCY = 24e9
 TC1 = 3.8e-3
 
@@ -85,7 +88,7 @@ def include(coil):
 
 
 def one_port(values, folder, coil=COIL):
-    """Q and inductance at 24 GHz and Im Z at 90 GHz, one port driven, p2 and sub grounded."""
+    """Q and inductance at 24 GHz and the self-resonance, one port driven, p2 and sub grounded."""
     lines = ["* coil one-port", include(coil)]
     for index, value in enumerate(values):
         lines += [f"i{index} 0 p{index} dc 0 ac 1", f"x{index} p{index} 0 0 coil l={value!r}"]
@@ -93,8 +96,9 @@ def one_port(values, folder, coil=COIL):
     for index in range(len(values)):
         lines += [f"let q{index} = imag(v(p{index}))/real(v(p{index}))",
                   f"let l{index} = imag(v(p{index}))/(2*pi*{FREQUENCY})", f"print q{index} l{index}"]
-    lines += ["ac lin 1 90e9 90e9"]
-    lines += [f"let x{index} = imag(v(p{index}))\nprint x{index}" for index in range(len(values))]
+    lines += ["ac lin 1781 22e9 200e9"]
+    lines += [f"let z{index} = imag(v(p{index}))\nmeas ac x{index} when z{index}=0 fall=1"
+              for index in range(len(values))]
     lines += [".endc", ".end"]
     found = spice.values(spice.run("\n".join(lines), folder, "coil_one_port"))
     result = []
@@ -107,7 +111,7 @@ def one_port(values, folder, coil=COIL):
     return result
 
 
-def dc_resistance(folder, value=1e-9, coil=COIL):
+def dc_resistance(folder, value=0.3e-9, coil=COIL):
     lines = ["* coil dc resistance", include(coil), "i1 0 p dc 1", f"x1 p 0 0 coil l={value!r}",
              ".control"]
     for name, temperature in (("cold", -40), ("room", 27), ("hot", 125)):
@@ -120,14 +124,17 @@ def dc_resistance(folder, value=1e-9, coil=COIL):
 def check_one_port(values, folder):
     failures = []
     for value, (quality, inductance, reactance) in zip(values, one_port(values, folder)):
+        if value == pytest.approx(300e-12):
+            if not abs(reactance - RESONANCE_300P[0]) <= RESONANCE_300P[1]:
+                failures.append(f"0.3 nH: self-resonance {reactance / 1e9:.1f} GHz")
         if not RANGE[0] <= value <= RANGE[1]:
             failures.append(f"l = {value:.4g} H lies outside the model's range")
         if not abs(quality - 10) <= 0.3:
             failures.append(f"l = {value:.4g} H: Q = {quality:.3f}")
         if not abs(inductance / value - 1) <= 0.05:
             failures.append(f"l = {value:.4g} H: L at 24 GHz = {inductance:.4g} H")
-        if not reactance > 0:
-            failures.append(f"l = {value:.4g} H: resonates below 90 GHz")
+        if not RESONANCE[0] <= reactance <= RESONANCE[1]:
+            failures.append(f"l = {value:.4g} H: self-resonance {reactance / 1e9:.1f} GHz")
     assert not failures, "; ".join(failures)
 
 
@@ -155,8 +162,18 @@ def test_q_test_sees_a_lossy_coil(tmp_path):
         text = text.replace(name, name.replace("}", "*2}"))
     lossy = tmp_path / "lossy.sp"
     lossy.write_text(text)
-    (quality, _, _), = one_port([1e-9], tmp_path, coil=lossy)
+    (quality, _, _), = one_port([0.3e-9], tmp_path, coil=lossy)
     assert 4 < quality < 8
+
+
+def test_resonance_test_sees_a_coil_without_its_capacitance(tmp_path):
+    text = COIL.read_text()
+    assert ".param cport = 17.9e-15" in text
+    light = tmp_path / "light.sp"
+    light.write_text(text.replace(".param cport = 17.9e-15", ".param cport = 1.5e-15"))
+    # without it the coil does not resonate below 200 GHz, so the measurement itself fails
+    with pytest.raises(RuntimeError, match="out of interval"):
+        one_port([0.3e-9], tmp_path, coil=light)
 
 
 @pytest.mark.parametrize("text, value", [("320p", 320e-12), ("1.0n", 1e-9), ("0.15N", 0.15e-9),
@@ -197,6 +214,6 @@ def test_missing_files(tmp_path):
     with pytest.raises(FileNotFoundError):
         coil_instances(tmp_path / "vga24.sp")
     with pytest.raises(FileNotFoundError):
-        one_port([1e-9], tmp_path, coil=tmp_path / "coil.sp")
+        one_port([0.3e-9], tmp_path, coil=tmp_path / "coil.sp")
     with pytest.raises(FileNotFoundError):
         dc_resistance(tmp_path, coil=tmp_path / "coil.sp")

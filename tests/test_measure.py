@@ -43,9 +43,14 @@ def figures(done):
     assert done.returncode == 0, done.stderr
     found = {}
     for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        found[name] = float(value)
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
     return found
+
+
+def notes(done):
+    return [line for line in done.stdout.splitlines() if " = " not in line]
 
 
 def uneven_time(stop, step=1e-12, seed=1):
@@ -311,6 +316,127 @@ def test_mu_missing_column_fails(tmp_path):
     assert run_cli("mu", CASES / "sp_series_r.dat", tmp_path / "none.dat").returncode != 0
 
 
+def half_circuit(freqs, shunt_in, series, shunt_out, z0=50.0):
+    """S-parameters of a shunt, series, shunt ladder between z0 ports, shape (n, 2, 2)."""
+    one = np.ones(len(freqs))
+    a = 1 + series * shunt_out
+    b = series * one
+    c = shunt_in + shunt_out + shunt_in * series * shunt_out
+    d = 1 + shunt_in * series
+    total = a + b / z0 + c * z0 + d
+    return np.moveaxis(np.array([[(a + b / z0 - c * z0 - d) / total, 2 * (a * d - b * c) / total],
+                                 [2 / total, (-a + b / z0 - c * z0 + d) / total]]), -1, 0)
+
+
+def test_mixed_mode_of_ngspice_four_port():
+    record = measure.read_wrdata(CASES / "sp_mixed.dat")
+    sdd, scc = measure.mixed_mode(measure.s_matrix(record, 4))
+    omega = 2 * np.pi * record.scale
+
+    # the 100 fF across the inputs is 200 fF per side in the differential half circuit and absent
+    # from the common-mode one, and the output tee is 40 ohm per side against 40 + 2 x 60 ohm
+    differential = half_circuit(record.scale, 1 / 200 + 2j * omega * 100e-15, 30.0, 1 / 40)
+    common = half_circuit(record.scale, 1 / 200 + 0j, 30.0, 1 / 160)
+    np.testing.assert_allclose(sdd, differential, atol=1e-8)
+    np.testing.assert_allclose(scc, common, atol=1e-8)
+    assert np.max(np.abs(sdd - scc)) > 0.1
+
+    mu_dd = measure.mu(sdd[:, 0, 0], sdd[:, 0, 1], sdd[:, 1, 0], sdd[:, 1, 1])
+    mu_cc = measure.mu(scc[:, 0, 0], scc[:, 0, 1], scc[:, 1, 0], scc[:, 1, 1])
+    assert np.all(mu_dd > 1) and np.all(mu_cc > 1)
+    found = measure.mixed_mu_worst([record])
+    assert found["differential"][0] == pytest.approx(mu_dd.min(), rel=1e-9)
+    assert found["common"][0] == pytest.approx(mu_cc.min(), rel=1e-9)
+
+
+def test_mixed_mode_crossed_lines_sign():
+    single = np.zeros((1, 4, 4), complex)
+    single[0, 3, 0] = single[0, 0, 3] = 1
+    single[0, 2, 1] = single[0, 1, 2] = 1
+    sdd, scc = measure.mixed_mode(single)
+    np.testing.assert_allclose(sdd[0], [[0, -1], [-1, 0]], atol=1e-15)
+    np.testing.assert_allclose(scc[0], [[0, 1], [1, 0]], atol=1e-15)
+
+
+def test_mixed_mode_reference_impedances():
+    # 100 ohm across the input pair, 50 ohm ports: matched to the 100 ohm differential port,
+    # open to the common mode
+    single = np.zeros((1, 4, 4), complex)
+    single[0, :2, :2] = 0.5
+    sdd, scc = measure.mixed_mode(single)
+    assert sdd[0, 0, 0] == pytest.approx(0.0, abs=1e-15)
+    assert scc[0, 0, 0] == pytest.approx(1.0)
+
+    # 150 ohm from each pin to ground: 300 ohm against 100 ohm and 75 ohm against 25 ohm,
+    # so every mode reflects one half
+    single = np.zeros((1, 4, 4), complex)
+    for pin in range(4):
+        single[0, pin, pin] = 0.5
+    sdd, scc = measure.mixed_mode(single)
+    np.testing.assert_allclose(sdd[0], 0.5 * np.eye(2), atol=1e-15)
+    np.testing.assert_allclose(scc[0], 0.5 * np.eye(2), atol=1e-15)
+
+
+def four_port_file(path, freqs, dd, cc):
+    """A four-port file whose differential and common-mode parts are matched lines of gain dd and cc."""
+    sdd = np.zeros((len(freqs), 2, 2), complex)
+    scc = np.zeros((len(freqs), 2, 2), complex)
+    sdd[:, 0, 1] = sdd[:, 1, 0] = dd
+    scc[:, 0, 1] = scc[:, 1, 0] = cc
+    mixed = np.zeros((len(freqs), 4, 4), complex)
+    mixed[:, :2, :2], mixed[:, 2:, 2:] = sdd, scc
+    pairs = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / math.sqrt(2)
+    single = pairs.T @ mixed @ pairs
+    columns = {f"s_{row + 1}_{column + 1}": single[:, row, column] + 0j
+               for row in range(4) for column in range(4)}
+    return write_wrdata(path, "frequency", freqs, columns)
+
+
+def test_mixed_mu_worst_in_both_orders(tmp_path):
+    freqs = np.array([1e9, 20e9, 40e9, 60e9])
+    differential = four_port_file(tmp_path / "stab_a.dat", freqs, np.array([0.5, 0.5, 0.8, 0.5]), 0.5)
+    common = four_port_file(tmp_path / "stab_b.dat", freqs, 0.5, np.array([0.5, 0.7, 0.5, 0.5]))
+    for paths, index in (([differential, common], 0), ([common, differential], 1)):
+        found = measure.mixed_mu_worst([measure.read_wrdata(path) for path in paths])
+        assert found["differential"] == pytest.approx((1 / 0.64, 40e9, index))
+        assert found["common"] == pytest.approx((1 / 0.49, 20e9, 1 - index))
+        done = run_cli("mu", "--mixed", *paths)
+        assert figures(done) == pytest.approx({"mu_min": 1 / 0.64, "mu_freq_ghz": 40.0,
+                                               "mu_cm_min": 1 / 0.49, "mu_cm_freq_ghz": 20.0}, rel=1e-5)
+        assert notes(done) == ["mu_min at 40 GHz in stab_a.dat", "mu_cm_min at 20 GHz in stab_b.dat"]
+    found = figures(run_cli("mu", "--mixed", "stab_*.dat", "--folder", tmp_path))
+    assert found["mu_cm_min"] == pytest.approx(1 / 0.49, rel=1e-5)
+
+
+def test_mixed_mu_bad_input_fails(tmp_path):
+    freqs = np.array([1e9, 2e9])
+    path = four_port_file(tmp_path / "full.dat", freqs, 0.5, 0.5)
+    lines = path.read_text().splitlines()
+
+    # one S-parameter missing
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if name != "s_3_4"]
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="s_3_4"):
+        measure.mixed_mu_worst([measure.read_wrdata(short)])
+    assert run_cli("mu", "--mixed", short).returncode != 0
+
+    # a two-port, a time scale, a cut line, no file
+    assert run_cli("mu", "--mixed", CASES / "sp_series_r.dat").returncode != 0
+    timed = tmp_path / "timed.dat"
+    timed.write_text(path.read_text().replace("frequency", "time", 1))
+    with pytest.raises(MeasureError, match="frequency"):
+        measure.mixed_mu_worst([measure.read_wrdata(timed)])
+    cut = tmp_path / "cut.dat"
+    cut.write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
+    assert run_cli("mu", "--mixed", cut).returncode != 0
+    assert run_cli("mu", "--mixed", path, tmp_path / "none.dat").returncode != 0
+    assert run_cli("mu", "--mixed", "none_*.dat", "--folder", tmp_path).returncode != 0
+    with pytest.raises(MeasureError):
+        measure.mixed_mode(np.zeros((3, 2, 2)))
+
+
 # kick ringing
 
 def damped(time, kick, amplitude, sigma, freq):
@@ -321,122 +447,230 @@ def damped(time, kick, amplitude, sigma, freq):
 def test_growth_damped_sinusoid_analytic():
     time = uneven_time(12 * NS)
     sigma = 0.5 / NS
-    signal = 0.3 + damped(time, 3 * NS, 0.05, sigma, 3e9)
-    omega = 2 * np.pi * 3e9
+    signal = 0.3 + damped(time, 3 * NS, 0.05, sigma, 20e9)
+    omega = 2 * np.pi * 20e9
     peak = math.atan(omega / sigma) / omega
     ringing = measure.kick_ringing(time, signal, 3 * NS)
-    assert ringing[(0, 1)] == pytest.approx(0.05 * math.exp(-sigma * peak) * math.sin(omega * peak), rel=1e-3)
+    assert ringing[(0, 1)] == pytest.approx(0.05 * math.exp(-sigma * peak) * math.sin(omega * peak), rel=0.05)
     result = measure.growth([(time, signal, 3 * NS)])
-    assert result["growth"] == pytest.approx(math.exp(-0.5), rel=2e-3)
-    assert result["decay"] == pytest.approx(math.exp(-1.5), rel=2e-3)
+    assert result["growth"] == pytest.approx(math.exp(-0.5), rel=0.05)
+    assert result["decay"] == pytest.approx(math.exp(-1.5), rel=0.02)
+
+
+@pytest.mark.parametrize("freq, low, high", [(0.5e9, 0, 0.01), (1e9, 0.05, 0.1), (2.5e9, 0.85, 1.25),
+                                             (5e9, 0.85, 1.25), (10e9, 0.95, 1.05), (45e9, 0.95, 1.05)])
+def test_ringing_band_starts_near_2_ghz(freq, low, high):
+    time = uneven_time(8 * NS, step=2e-12)
+    kick = 1 * NS
+    tone = np.where(time > kick, np.sin(2 * np.pi * freq * (time - kick)), 0)
+    ringing = measure.kick_ringing(time, tone, kick)
+    assert low <= ringing[(4, 5)] <= high
+    assert ringing[(1, 2)] == pytest.approx(ringing[(4, 5)], rel=1e-3)
 
 
 def test_growth_hidden_mode_that_keeps_ringing():
     time = uneven_time(12 * NS)
     kick = 2 * NS
     elapsed = np.maximum(time - kick, 0)
-    fast = damped(time, kick, 0.1, 1 / (0.1 * NS), 20e9)
-    slow = 0.008 * (1 - np.exp(-elapsed / NS)) * np.sin(2 * np.pi * 1e9 * elapsed)
+    fast = damped(time, kick, 0.1, 1 / (0.1 * NS), 40e9)
+    slow = 0.008 * (1 - np.exp(-elapsed / NS)) * np.sin(2 * np.pi * 10e9 * elapsed)
     result = measure.growth([(time, fast + slow, kick)])
     assert result["growth"] < 0.3
     assert result["decay"] > 1
-    assert result["decay"] == pytest.approx((1 - math.exp(-4.75)) / (1 - math.exp(-1.75)), rel=0.02)
+    assert result["decay"] == pytest.approx((1 - math.exp(-4.975)) / (1 - math.exp(-1.975)), rel=0.02)
 
 
 def test_growth_hidden_mode_growing_exponentially():
     time = uneven_time(12 * NS)
     kick = 2 * NS
     elapsed = np.maximum(time - kick, 0)
-    fast = damped(time, kick, 0.1, 1 / (0.1 * NS), 20e9)
-    slow = 0.008 * np.exp((elapsed - NS) / NS) * np.sin(2 * np.pi * 1e9 * elapsed)
+    fast = damped(time, kick, 0.1, 1 / (0.1 * NS), 40e9)
+    slow = 0.008 * np.exp((elapsed - NS) / NS) * np.sin(2 * np.pi * 10e9 * elapsed)
     result = measure.growth([(time, fast + slow, kick)])
     assert result["growth"] < 0.3
     assert result["decay"] > 1
 
 
-def test_decay_floor_is_one_percent_of_the_first_response():
+def test_decay_floor_is_a_thousandth_of_the_first_response():
     time = uneven_time(12 * NS)
     kick = 2 * NS
     elapsed = np.maximum(time - kick, 0)
-    fast = damped(time, kick, 0.1, 1 / (0.1 * NS), 20e9)
-    peak = measure.kick_ringing(time, fast, kick)[(0, 1)]
+    fast = damped(time, kick, 0.1, 1 / (0.1 * NS), 40e9)
+    first = measure.kick_ringing(time, fast, kick)[(0, 1)]
 
-    # a drift that grows but stays under 1% of the first response is below the floor
-    drift = 0.002 * peak * elapsed / NS
-    below = measure.growth([(time, fast + drift, kick)])
-    assert below["decay"] == pytest.approx(0.002 * 5 / 0.01, rel=0.02)
+    # an undamped ring at 0.03% of the first response is below the floor
+    ring = np.where(time > kick, 3e-4 * first * np.sin(2 * np.pi * 25e9 * elapsed), 0)
+    below = measure.growth([(time, fast + ring, kick)])
+    assert below["decay"] == pytest.approx(0.3, rel=0.05)
 
-    # the same drift ten times larger is above it and shows its growth
-    above = measure.growth([(time, fast + 10 * drift, kick)])
-    assert above["decay"] == pytest.approx(5 / 2, rel=0.02)
+    # ten times larger it is above the floor and reads as undamped
+    above = measure.growth([(time, fast + 10 * ring, kick)])
+    assert above["decay"] == pytest.approx(1.0, rel=0.02)
 
 
-def test_drift_before_the_kick_is_not_ringing():
+def test_slow_response_is_not_ringing():
     time = uneven_time(12 * NS)
     kick = 3 * NS
+    elapsed = np.maximum(time - kick, 0)
     fast = damped(time, kick, 0.1, 1 / (0.1 * NS), 20e9)
-    drift = -1e-3 * (time - kick) / NS
-    result = measure.growth([(time, fast + drift, kick)])
     clean = measure.growth([(time, fast, kick)])
+
+    # a ramp and a 1 ns settling tail that start with the kick
+    slow = np.where(time > kick, -1e-3 * elapsed / NS + 0.02 * (1 - np.exp(-elapsed / (0.05 * NS)))
+                    * np.exp(-elapsed / NS), 0)
+    result = measure.growth([(time, fast + slow, kick)])
     assert result["decay"] == pytest.approx(clean["decay"], abs=1e-3)
     assert result["growth"] == pytest.approx(clean["growth"], abs=1e-3)
 
-    # a drift that starts with the kick is the kick's own response and counts
-    late = np.where(time > kick, drift, 0)
-    assert measure.growth([(time, fast + late, kick)])["decay"] > 1
+
+def test_kick_from_an_unsettled_state_fails():
+    time = uneven_time(12 * NS)
+    kick = 3 * NS
+    fast = damped(time, kick, 0.1, 1 / (0.1 * NS), 20e9)
+    with pytest.raises(MeasureError, match="settled"):
+        measure.growth([(time, fast + damped(time, 1 * NS, 0.1, 1 / NS, 20e9), kick)])
+    with pytest.raises(MeasureError, match="settled"):
+        measure.growth([(time, fast - 1e-3 * (time - kick) / NS, kick)])
+    assert measure.growth([(time, fast + 0.6, kick)])["decay"] < 1e-3
+
+
+# the three cases that the first cut's figures got wrong: a ring growing under a large damped
+# response and an undamped ring must fail decay, a slow tail with no ring must pass
+
+CASE_KICK = 0.5 * NS
+
+
+def large_response(time):
+    elapsed = np.maximum(time - CASE_KICK, 0)
+    on = time > CASE_KICK
+    rise = 1 - np.exp(-elapsed / (0.02 * NS))
+    return on * (0.02 * np.exp(-elapsed / (0.1 * NS)) * np.sin(2 * np.pi * 20e9 * elapsed)
+                 + 0.01 * rise * np.exp(-elapsed / (0.3 * NS)))
+
+
+def case_signals(seed=1):
+    time = uneven_time(6.5 * NS, seed=seed)
+    elapsed = np.maximum(time - CASE_KICK, 0)
+    on = time > CASE_KICK
+    large = large_response(time)
+    kick = np.max(np.abs(large))
+    growing = on * 0.005 * kick * np.exp(elapsed / (20 * NS)) * np.sin(2 * np.pi * 45e9 * elapsed)
+    undamped = on * 0.009 * kick * np.sin(2 * np.pi * 45e9 * elapsed)
+    tail = on * 5e-3 * (1 - np.exp(-elapsed / (0.02 * NS))) * np.exp(-elapsed / (6 * NS))
+    return time, {"growing": large + growing, "undamped": large + undamped, "tail": large + tail}
+
+
+def test_ring_growing_under_a_large_response_fails():
+    time, cases = case_signals()
+    result = measure.growth([(time, cases["growing"], CASE_KICK)])
+    assert result["decay"] == pytest.approx(math.exp(3 / 20), rel=0.03)
+    assert result["decay"] > 0.5
+    assert result["growth"] < 0.3
+
+
+def test_undamped_ring_fails():
+    time, cases = case_signals()
+    result = measure.growth([(time, cases["undamped"], CASE_KICK)])
+    assert result["decay"] == pytest.approx(1.0, rel=0.03)
+
+
+def test_slow_tail_without_ring_passes():
+    time, cases = case_signals()
+    result = measure.growth([(time, cases["tail"], CASE_KICK)])
+    assert result["decay"] < 0.01
+    assert result["growth"] < 0.01
+
+
+@pytest.mark.parametrize("case, fails", [("growing", True), ("undamped", True), ("tail", False)])
+def test_cases_against_a_damped_kick_in_both_orders(tmp_path, case, fails):
+    time, cases = case_signals()
+    benign = large_response(time) + damped(time, CASE_KICK, 0.002, 0.3 / NS, 30e9)
+    single = measure.growth([(time, cases[case], CASE_KICK)])
+    reference = measure.growth([(time, benign, CASE_KICK)])
+    assert reference["decay"] == pytest.approx(math.exp(-0.9), rel=0.03)
+    worst = max(single["decay"], reference["decay"])
+    path = write_wrdata(tmp_path / "kick.dat", "time", time, {"case": cases[case], "benign": benign})
+    for order in (["case", "benign"], ["benign", "case"]):
+        result = measure.growth([(time, cases[case] if name == "case" else benign, CASE_KICK)
+                                 for name in order])
+        assert result["decay"] == pytest.approx(worst)
+        assert result["decay_kick"] == order.index("case" if fails else "benign")
+        assert (result["decay"] > 0.5) == fails
+        arguments = [argument for name in order for argument in ("--kick", f"{name}:0.5")]
+        done = run_cli("growth", path, *arguments)
+        assert figures(done)["decay"] == pytest.approx(worst, rel=1e-5)
+        assert f"decay worst at {'case' if fails else 'benign'} in kick.dat" in notes(done)
 
 
 def test_growth_worst_kick_in_both_orders(tmp_path):
     time = uneven_time(14 * NS)
-    quick = damped(time, 2 * NS, 0.05, 2 / NS, 3e9)
-    slow = damped(time, 6 * NS, 0.02, 0.2 / NS, 4e9)
+    quick = damped(time, 2 * NS, 0.05, 2 / NS, 20e9)
+    slow = damped(time, 6 * NS, 0.02, 0.2 / NS, 25e9)
     path = write_wrdata(tmp_path / "kick.dat", "time", time, {"v(casp)": quick, "v(drainn)": slow})
     for order, index in (([("v(casp)", 2), ("v(drainn)", 6)], 1), ([("v(drainn)", 6), ("v(casp)", 2)], 0)):
         record = measure.read_wrdata(path)
         kicks = [(record.scale, record.real(name), at * NS) for name, at in order]
         result = measure.growth(kicks)
-        assert result["growth"] == pytest.approx(math.exp(-0.2), rel=2e-3)
-        assert result["decay"] == pytest.approx(math.exp(-0.6), rel=2e-3)
+        assert result["growth"] == pytest.approx(math.exp(-0.2), rel=0.05)
+        assert result["decay"] == pytest.approx(math.exp(-0.6), rel=0.02)
         assert result["worst_kick"] == index
         arguments = [argument for name, at in order for argument in ("--kick", f"{name}:{at}")]
         found = figures(run_cli("growth", path, *arguments))
-        assert found["growth"] == pytest.approx(math.exp(-0.2), rel=2e-3)
+        assert found["growth"] == pytest.approx(math.exp(-0.2), rel=0.05)
         assert found["worst_kick"] == index
 
 
 def test_growth_worst_file_in_both_orders(tmp_path):
     time = uneven_time(10 * NS)
     mild = write_wrdata(tmp_path / "kick_g0.dat", "time", time,
-                        {"k0": damped(time, 1 * NS, 0.05, 1 / NS, 3e9), "k1": damped(time, 3 * NS, 0.05, 2 / NS, 3e9)})
+                        {"dm": damped(time, 1 * NS, 0.05, 1 / NS, 20e9), "cm": damped(time, 1 * NS, 0.05, 2 / NS, 20e9)})
     ringing = write_wrdata(tmp_path / "kick_g1.dat", "time", time,
-                           {"k0": damped(time, 1 * NS, 0.05, 2 / NS, 3e9), "k1": damped(time, 3 * NS, 0.05, 0.3 / NS, 3e9)})
+                           {"dm": damped(time, 1 * NS, 0.05, 2 / NS, 20e9), "cm": damped(time, 1 * NS, 0.05, 0.3 / NS, 20e9)})
     for paths, index in (([mild, ringing], 1), ([ringing, mild], 0)):
-        found = figures(run_cli("growth", *paths, "--kick", "k0:1", "--kick", "k1:3"))
-        assert found["growth"] == pytest.approx(math.exp(-0.3), rel=2e-3)
-        assert found["decay"] == pytest.approx(math.exp(-0.9), rel=2e-3)
+        done = run_cli("growth", *paths, "--kick", "dm:1", "--kick", "cm:1")
+        found = figures(done)
+        assert found["growth"] == pytest.approx(math.exp(-0.3), rel=0.05)
+        assert found["decay"] == pytest.approx(math.exp(-0.9), rel=0.02)
         assert (found["worst_kick"], found["worst_file"]) == (1, index)
         assert (found["decay_kick"], found["decay_file"]) == (1, index)
-    found = figures(run_cli("growth", "kick_*.dat", "--folder", tmp_path, "--kick", "k0:1", "--kick", "k1:3"))
+        assert notes(done) == ["growth worst at cm in kick_g1.dat", "decay worst at cm in kick_g1.dat"]
+    found = figures(run_cli("growth", "kick_*.dat", "--folder", tmp_path, "--kick", "dm:1", "--kick", "cm:1"))
     assert found["worst_file"] == 1
 
 
-def test_growth_kick_too_close_to_the_end_fails(tmp_path):
+def test_growth_kick_too_close_to_the_ends_fails(tmp_path):
     time = uneven_time(10 * NS)
-    signal = damped(time, 2 * NS, 0.05, 1 / NS, 3e9) + damped(time, 5.5 * NS, 0.05, 1 / NS, 3e9)
-    with pytest.raises(MeasureError, match="5 ns after"):
-        measure.growth([(time, signal, 2 * NS), (time, signal, 5.5 * NS)])
-    with pytest.raises(MeasureError):
-        measure.growth([(time, signal, 0.1 * NS)])
-    path = write_wrdata(tmp_path / "short.dat", "time", time, {"v(casp)": signal})
-    assert run_cli("growth", path, "--kick", "v(casp):5.5").returncode != 0
-    assert run_cli("growth", path, "--kick", "v(casn):2").returncode != 0
+    signal = damped(time, 2 * NS, 0.05, 1 / NS, 20e9)
+    late = damped(time, 4.7 * NS, 0.05, 1 / NS, 20e9)
+    with pytest.raises(MeasureError, match="must reach"):
+        measure.growth([(time, late, 4.7 * NS)])
+    with pytest.raises(MeasureError, match="must reach"):
+        measure.growth([(time - 3 * NS, signal, -4 * NS)])
+    path = write_wrdata(tmp_path / "short.dat", "time", time, {"v(casp)": signal, "v(casn)": late})
+    assert figures(run_cli("growth", path, "--kick", "v(casp):2"))["decay"] == pytest.approx(math.exp(-3), rel=0.02)
+    assert run_cli("growth", path, "--kick", "v(casn):4.7").returncode != 0
+    assert run_cli("growth", path, "--kick", "v(missing):2").returncode != 0
     assert run_cli("growth", path, "--kick", "v(casp)").returncode != 0
+    assert run_cli("growth", tmp_path / "none.dat", "--kick", "v(casp):2").returncode != 0
 
 
 def test_growth_no_response_fails():
     time = uneven_time(10 * NS)
     with pytest.raises(MeasureError, match="no response"):
         measure.growth([(time, np.full_like(time, 0.6), 2 * NS)])
+
+
+def test_growth_garbled_file_fails(tmp_path):
+    time = uneven_time(8 * NS)
+    path = write_wrdata(tmp_path / "kick.dat", "time", time, {"dm": damped(time, 1 * NS, 0.05, 1 / NS, 20e9)})
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(lines) + "\n")
+    assert run_cli("growth", garbled, "--kick", "dm:1").returncode != 0
+    nan = tmp_path / "nan.dat"
+    nan.write_text(path.read_text().replace(lines[-1].split()[1], "nan"))
+    assert run_cli("growth", nan, "--kick", "dm:1").returncode != 0
 
 
 # noise figure

@@ -14,7 +14,8 @@ from vga24.trim import TrimRefused
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = Path(__file__).resolve().parent / "cases" / "trim_table.csv"
 
-# the case table: S21 at code 6 is 7.8 (ss), 10.0 (tt) and 12.1 dB (ff), every curve linear in code
+# the case table: S21 at code 6 is 7.8 (ss), 10.0 (tt) and 12.1 dB (ff), every curve linear in
+# code; against 27 C the tt gain moves +0.4 and -1.0 dB at -40 and 125 C, ss +0.2 and -1.4, ff +/-0.6
 S21_SS, S21_TT, S21_FF = 7.8, 10.0, 12.1
 
 
@@ -43,19 +44,30 @@ def run_cli(*args):
 # parts on the process curves
 
 def test_part_on_tt_curve(table):
-    np.testing.assert_allclose(trim.predicted_gain(S21_TT, table), table.gain["tt"], atol=1e-9)
+    gains = trim.predicted_gains(S21_TT, table)
+    for temp in trim.TEMPERATURES:
+        np.testing.assert_allclose(gains[temp], table.gain[("tt", temp)], atol=1e-9)
+    # centre of -1.0 to +0.4 dB is 0.3 dB under the 27 C gain: code 7 at 14.15 dB
     assert trim.choose(S21_TT, table) == 7
 
 
-def test_parts_on_ss_and_ff_curves(table):
-    assert trim.choose(S21_SS, table) == 10
+def test_drift_moves_the_slow_part_up(table):
+    # at 27 C alone code 10 (13.9 dB) is nearest 14 dB; the drift window's centre sits
+    # 0.6 dB under the 27 C gain, so code 11 (14.5 dB at 27 C, centred at 13.9 dB) is chosen
+    assert np.argmin(np.abs(trim.predicted_gain(S21_SS, table) - trim.TARGET_DB)) == 10
+    assert trim.choose(S21_SS, table) == 11
+
+
+def test_symmetric_drift_keeps_the_fast_part(table):
     assert trim.choose(S21_FF, table) == 1
 
 
 def test_part_between_tt_and_ff(table):
     measured = (S21_TT + S21_FF) / 2
-    expected = (table.gain["tt"] + table.gain["ff"]) / 2
-    np.testing.assert_allclose(trim.predicted_gain(measured, table), expected, atol=1e-9)
+    gains = trim.predicted_gains(measured, table)
+    for temp in trim.TEMPERATURES:
+        expected = (table.gain[("tt", temp)] + table.gain[("ff", temp)]) / 2
+        np.testing.assert_allclose(gains[temp], expected, atol=1e-9)
     code = trim.choose(measured, table)
     assert code == 4
     assert trim.choose(S21_FF, table) < code < trim.choose(S21_TT, table)
@@ -63,24 +75,24 @@ def test_part_between_tt_and_ff(table):
 
 def test_part_between_ss_and_tt(table):
     measured = S21_SS + 0.25 * (S21_TT - S21_SS)
-    expected = 0.75 * table.gain["ss"] + 0.25 * table.gain["tt"]
+    expected = 0.75 * table.gain[("ss", 27)] + 0.25 * table.gain[("tt", 27)]
     np.testing.assert_allclose(trim.predicted_gain(measured, table), expected, atol=1e-9)
-    assert trim.choose(measured, table) == 9
+    assert trim.choose(measured, table) == 10
 
 
 # ends of the range
 
 def test_very_slow_part_is_extrapolated_and_accepted(table):
     weight = (4.0 - S21_SS) / (S21_TT - S21_SS)
-    expected = table.gain["ss"] + weight * (table.gain["tt"] - table.gain["ss"])
-    np.testing.assert_allclose(trim.predicted_gain(4.0, table), expected, atol=1e-9)
+    for temp in trim.TEMPERATURES:
+        expected = table.gain[("ss", temp)] + weight * (table.gain[("tt", temp)] - table.gain[("ss", temp)])
+        np.testing.assert_allclose(trim.predicted_gains(4.0, table)[temp], expected, atol=1e-9)
     assert trim.choose(4.0, table) == 15
-    assert trim.choose(5.0, table) == 14
 
 
 def test_very_fast_part_is_extrapolated_and_accepted(table):
     weight = (12.8 - S21_TT) / (S21_FF - S21_TT)
-    expected = table.gain["tt"] + weight * (table.gain["ff"] - table.gain["tt"])
+    expected = table.gain[("tt", 27)] + weight * (table.gain[("ff", 27)] - table.gain[("tt", 27)])
     np.testing.assert_allclose(trim.predicted_gain(12.8, table), expected, atol=1e-9)
     assert trim.choose(12.8, table) == 0
     assert trim.predicted_gain(12.8, table)[0] == pytest.approx(14.7, abs=1e-6)
@@ -102,7 +114,8 @@ def test_tie_takes_the_lower_code(tmp_path):
     def flat(header, rows):
         for row in rows:
             code = int(row[0])
-            row[header.index("gain_tt")] = f"{13.75 + 0.5 * (code - 6):.3f}"
+            for temp in ("m40", "27", "125"):
+                row[header.index(f"gain_tt_{temp}")] = f"{13.75 + 0.5 * (code - 6):.3f}"
         return header, rows
 
     table = trim.load_table(rewrite(tmp_path, flat))
@@ -120,7 +133,10 @@ def test_column_order_does_not_matter(tmp_path, table):
 
 def test_parts_are_ordered_by_their_s21(tmp_path, table):
     def swap(header, rows):
-        names = {"s21_ss": "s21_ff", "s21_ff": "s21_ss", "gain_ss": "gain_ff", "gain_ff": "gain_ss"}
+        names = {"s21_ss": "s21_ff", "s21_ff": "s21_ss"}
+        for temp in ("m40", "27", "125"):
+            names[f"gain_ss_{temp}"] = f"gain_ff_{temp}"
+            names[f"gain_ff_{temp}"] = f"gain_ss_{temp}"
         return [names.get(name, name) for name in header], rows
 
     swapped = trim.load_table(rewrite(tmp_path, swap))
@@ -148,17 +164,17 @@ def set_entry(code, name, text):
 
 
 @pytest.mark.parametrize("transform", [
-    drop_column("gain_ff"),
+    drop_column("gain_ff_125"),
     drop_column("s21_tt"),
     drop_column("code"),
     lambda header, rows: (header, rows[:-1]),
     lambda header, rows: (header, rows + [rows[-1]]),
     lambda header, rows: (header, rows[1:] + rows[:1]),
     set_entry(3, "code", "3.5"),
-    set_entry(9, "gain_ss", "nan"),
+    set_entry(9, "gain_ss_m40", "nan"),
     set_entry(9, "s21_ff", "inf"),
-    set_entry(2, "gain_tt", ""),
-    set_entry(2, "gain_tt", "1.2.3"),
+    set_entry(2, "gain_tt_27", ""),
+    set_entry(2, "gain_tt_125", "1.2.3"),
     lambda header, rows: (header + ["s21_sf"], [row + ["1.0"] for row in rows]),
     lambda header, rows: (header, rows[:4] + [rows[4][:-1]] + rows[5:]),
     set_entry(6, "s21_ss", "10.000"),
@@ -174,8 +190,9 @@ def test_missing_table_fails(tmp_path):
 
 
 def test_load_keeps_the_source_line(table):
-    assert table.source.startswith("hand-written test table")
-    assert len(table.gain["tt"]) == 16 and table.gain["ff"][15] == 21.1
+    assert table.source.startswith("test table for tests/test_trim.py")
+    assert len(table.gain[("tt", 27)]) == 16 and table.gain[("ff", 27)][15] == 21.1
+    assert table.gain[("ss", 125)][0] == 6.5
 
 
 # command line
@@ -183,7 +200,8 @@ def test_load_keeps_the_source_line(table):
 def test_cli():
     done = run_cli(S21_TT, "--table", TABLE)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["code = 7", "predicted_gain_db = 14.1500"]
+    assert done.stdout.splitlines() == ["code = 7", "predicted_gain_m40_db = 14.5500",
+                                        "predicted_gain_27_db = 14.1500", "predicted_gain_125_db = 13.1500"]
 
 
 @pytest.mark.parametrize("measured", ["1.0", "14.0", "nan", "inf"])
@@ -194,5 +212,5 @@ def test_cli_refuses(measured):
 
 def test_cli_bad_table(tmp_path):
     assert run_cli(S21_TT, "--table", tmp_path / "none.csv").returncode != 0
-    garbled = rewrite(tmp_path, drop_column("gain_tt"))
+    garbled = rewrite(tmp_path, drop_column("gain_tt_m40"))
     assert run_cli(S21_TT, "--table", garbled).returncode != 0

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+from scipy.signal import savgol_filter
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -17,9 +18,13 @@ NS = 1e-9
 FINAL_WINDOW = 20 * NS
 SETTLE_DB = 1.0
 POINTS_PER_PERIOD = 32
-BASELINE = 0.8 * NS
+KICK_STEP = 1e-12
+SMOOTHING = 0.7 * NS
 KICK_FLOOR = 1e-6
-DECAY_FLOOR = 0.01
+DECAY_FLOOR = 1e-3
+
+# single-ended ports (1, 2, 3, 4) to differential (1, 2) and common-mode (1, 2) ports
+MIXED = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / math.sqrt(2)
 
 
 class MeasureError(ValueError):
@@ -127,13 +132,6 @@ def _strict(time, *signals):
     return (time[keep],) + tuple(signal[keep] for signal in signals)
 
 
-def _window(time, signal, start, stop):
-    """Time points and values of the piecewise-linear signal on [start, stop], ends included."""
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    return points, np.interp(points, time, signal)
-
-
 def envelope(time, signal, freq, points=POINTS_PER_PERIOD):
     """Amplitude of the tone at freq by I/Q demodulation with a one-period boxcar.
 
@@ -221,11 +219,14 @@ def mu(s11, s12, s21, s22):
         return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
 
 
-def mu_worst(records):
-    """Least mu over every frequency of every record: (mu_min, frequency in Hz, record index)."""
+def least_mu(records, matrices):
+    """Least mu over every frequency of every record, from 2x2 S-parameters of shape (n, 2, 2).
+
+    Returns (mu_min, frequency in Hz, record index).
+    """
     worst = None
-    for index, record in enumerate(records):
-        values = mu(*(record.complex(name) for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2")))
+    for index, (record, matrix) in enumerate(zip(records, matrices)):
+        values = mu(matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1])
         if np.any(np.isnan(values)):
             raise MeasureError(f"{record.path}: mu is undefined at some frequency")
         point = int(np.argmin(values))
@@ -238,22 +239,79 @@ def mu_worst(records):
     return worst
 
 
-def kick_ringing(time, signal, kick):
-    """A(a, b) for the windows (0, 1), (1, 2) and (4, 5) ns after a kick at time kick (seconds)."""
-    time, signal = _strict(np.asarray(time, float), np.asarray(signal, float))
-    if kick - BASELINE < time[0] or kick + 5 * NS > time[-1]:
-        raise MeasureError(f"kick at {kick / NS:.4g} ns: the record from {time[0] / NS:.4g} to "
-                           f"{time[-1] / NS:.4g} ns must cover {BASELINE / NS:g} ns before it to 5 ns after it")
+def s_matrix(record, ports):
+    """The record's S-parameters s_i_j as an array of shape (n, ports, ports)."""
+    if record.scale_name != "frequency":
+        raise MeasureError(f"{record.path}: scale is {record.scale_name}, not frequency")
+    rows = [[record.complex(f"s_{row}_{column}") for column in range(1, ports + 1)]
+            for row in range(1, ports + 1)]
+    return np.moveaxis(np.array(rows), -1, 0)
 
-    # the baseline is the straight line through the 0.8 ns before the kick, so the drift
-    # left by an earlier kick on a slow bias node is not read as this kick's ringing
-    grid = np.linspace(kick - BASELINE, kick - BASELINE / 100, 200)
-    slope, offset = np.polyfit((grid - kick) / NS, np.interp(grid, time, signal), 1)
+
+def mixed_mode(single):
+    """Differential and common-mode S-parameters (Sdd, Scc) of single-ended four-ports.
+
+    Ports 1 and 2 form the first pair and 3 and 4 the second, the positive pin first. With 50 ohm
+    single-ended ports Sdd is referred to 100 ohm and Scc to 25 ohm.
+    """
+    single = np.asarray(single, complex)
+    if single.shape[-2:] != (4, 4):
+        raise MeasureError(f"four-port S-parameters expected, got shape {single.shape}")
+    mixed = MIXED @ single @ MIXED.T
+    return mixed[..., :2, :2], mixed[..., 2:, 2:]
+
+
+def mu_worst(records):
+    """Least mu of two-port records: (mu_min, frequency in Hz, record index)."""
+    return least_mu(records, [s_matrix(record, 2) for record in records])
+
+
+def mixed_mu_worst(records):
+    """Least differential and common-mode mu of four-port records, each as least_mu returns it."""
+    modes = [mixed_mode(s_matrix(record, 4)) for record in records]
+    return {"differential": least_mu(records, [sdd for sdd, _ in modes]),
+            "common": least_mu(records, [scc for _, scc in modes])}
+
+
+def kick_ringing(time, signal, kick):
+    """A(a, b) for the windows (0, 1), (1, 2) and (4, 5) ns after a kick at time kick (seconds).
+
+    A is the peak of the ringing, the response less its slow part. The response from the kick on
+    is put on a 1 ps grid, and its slow part is a cubic fitted over the 0.7 ns about each point,
+    which passes ringing above about 2 GHz and removes bias settling and drift. The signal must be
+    settled before the kick.
+    """
+    time, signal = _strict(np.asarray(time, float), np.asarray(signal, float))
+    if kick < time[0] or kick + 5 * NS + SMOOTHING / 2 > time[-1]:
+        raise MeasureError(f"kick at {kick / NS:.4g} ns: the record from {time[0] / NS:.4g} to "
+                           f"{time[-1] / NS:.4g} ns must reach {5 + SMOOTHING / NS / 2:g} ns after it")
+
+    # resample from the kick on
+    # a spline drawn through the kick's corner would ring and add to the first response
+    after = time >= kick
+    if np.count_nonzero(after) < 4:
+        raise MeasureError(f"kick at {kick / NS:.4g} ns: too few points after it")
+    first = time[after][0]
+    grid = first + KICK_STEP * np.arange(int(math.floor((time[-1] - first) / KICK_STEP)) + 1)
+    values = CubicSpline(time[after], signal[after])(grid)
+
+    # remove the slow part
+    # the settled value is held for half a window before the kick, because a fit that ends at
+    # the kick is poor there and would misread the first response
+    width = int(round(SMOOTHING / KICK_STEP)) | 1
+    padded = np.concatenate((np.full(width // 2, values[0]), values))
+    fast = (padded - savgol_filter(padded, width, 3, mode="interp"))[width // 2:]
 
     ringing = {}
     for start, stop in ((0, 1), (1, 2), (4, 5)):
-        points, values = _window(time, signal, kick + start * NS, kick + stop * NS)
-        ringing[(start, stop)] = float(np.max(np.abs(values - offset - slope * (points - kick) / NS)))
+        inside = (grid >= kick + start * NS) & (grid <= kick + stop * NS)
+        ringing[(start, stop)] = float(np.max(np.abs(fast[inside])))
+
+    # settled state
+    before = signal[time < kick]
+    if len(before) > 1 and np.ptp(before) > DECAY_FLOOR * ringing[(0, 1)]:
+        raise MeasureError(f"kick at {kick / NS:.4g} ns does not start from a settled state: the signal "
+                           f"moves by {np.ptp(before):.3g} before it")
     return ringing
 
 
@@ -267,9 +325,10 @@ def growth(kicks):
         if ringing[(0, 1)] < KICK_FLOOR:
             raise MeasureError(f"kick {index} at {kick / NS:.4g} ns shows no response")
         growths.append(ringing[(1, 2)] / ringing[(0, 1)])
-        # below 1% of the first response the 1 to 2 ns window holds the drift of earlier
-        # kicks and of slow bias nodes, not the kicked loop
-        floor = max(KICK_FLOOR, DECAY_FLOOR * ringing[(0, 1)])
+
+        # ringing under 0.1% of the first response counts as settled, since a ratio of two
+        # vanishing residues says nothing
+        floor = DECAY_FLOOR * ringing[(0, 1)]
         decays.append(ringing[(4, 5)] / max(ringing[(1, 2)], floor))
     return {"growth": max(growths), "decay": max(decays),
             "worst_kick": int(np.argmax(growths)), "decay_kick": int(np.argmax(decays))}
@@ -350,6 +409,8 @@ def main(argv=None):
 
     command = commands.add_parser("mu", parents=[common], help="least stability factor mu over S-parameter files")
     command.add_argument("files", nargs="+", help="files or wildcard patterns")
+    command.add_argument("--mixed", action="store_true",
+                         help="single-ended four-ports (inp, inn, outp, outn), judged in both modes")
 
     command = commands.add_parser("growth", parents=[common], help="ringing growth and decay after current kicks")
     command.add_argument("files", nargs="+", help="files or wildcard patterns, each holding every kick")
@@ -367,14 +428,23 @@ def main(argv=None):
     command.add_argument("--emf", type=float, default=1.0, help="AC magnitude of the source EMF")
 
     args = parser.parse_args(argv)
+    notes = []
     try:
         if args.command == "settle":
             settle_ns, gain_db = settle(*_paths([args.file], args.folder), args.out, args.inp,
                                         args.release, args.freq)
             figures = {"settle_ns": settle_ns, "gain_db": gain_db}
         elif args.command == "mu":
-            worst, freq, _ = mu_worst([read_wrdata(path) for path in _paths(args.files, args.folder)])
-            figures = {"mu_min": worst, "mu_freq_ghz": freq / 1e9}
+            records = [read_wrdata(path) for path in _paths(args.files, args.folder)]
+            if args.mixed:
+                found = mixed_mu_worst(records)
+                worsts = {"mu": found["differential"], "mu_cm": found["common"]}
+            else:
+                worsts = {"mu": mu_worst(records)}
+            figures = {}
+            for name, (worst, freq, index) in worsts.items():
+                figures.update({f"{name}_min": worst, f"{name}_freq_ghz": freq / 1e9})
+                notes.append(f"{name}_min at {freq / 1e9:.4g} GHz in {records[index].path.name}")
         elif args.command == "growth":
             records = [read_wrdata(path) for path in _paths(args.files, args.folder)]
             kicks = [(record.scale, record.real(name), kick) for record in records for name, kick in args.kick]
@@ -383,6 +453,9 @@ def main(argv=None):
             figures = {"growth": found["growth"], "decay": found["decay"],
                        "worst_kick": found["worst_kick"] % count, "worst_file": found["worst_kick"] // count,
                        "decay_kick": found["decay_kick"] % count, "decay_file": found["decay_kick"] // count}
+            for name, key in (("growth", "worst_kick"), ("decay", "decay_kick")):
+                file, kick = divmod(found[key], count)
+                notes.append(f"{name} worst at {args.kick[kick][0]} in {records[file].path.name}")
         else:
             noise_path, ac_path = _paths([args.noise_file, args.ac_file], args.folder)
             noise = read_wrdata(noise_path)
@@ -394,6 +467,8 @@ def main(argv=None):
         print(f"measure {args.command}: {error}", file=sys.stderr)
         return 1
     _print(figures)
+    for note in notes:
+        print(note)
     return 0
 
 

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "data" / "trim_table.csv"
 
 PARTS = ("tt", "ss", "ff")
+TEMPERATURES = (-40, 27, 125)
 CODES = tuple(range(16))
 REFERENCE_CODE = 6
 TARGET_DB = 14.0
@@ -31,8 +32,17 @@ class Table:
     gain: dict
 
 
+def temperature_name(temp):
+    return f"m{-temp}" if temp < 0 else str(temp)
+
+
+def columns():
+    return (["code"] + [f"s21_{part}" for part in PARTS]
+            + [f"gain_{part}_{temperature_name(temp)}" for part in PARTS for temp in TEMPERATURES])
+
+
 def load_table(path=TABLE):
-    """Read the trim table: code, s21_PART and gain_PART for every part, codes 0 to 15 in order."""
+    """Read the trim table: code, s21_PART and gain_PART_TEMP for every part and temperature, codes 0 to 15."""
     path = Path(path)
     lines = path.read_text().splitlines()
     notes = [line for line in lines if line.lstrip().startswith("#")]
@@ -43,14 +53,14 @@ def load_table(path=TABLE):
 
     # header
     header = [name.strip() for name in rows[0]]
-    expected = ["code"] + [f"s21_{part}" for part in PARTS] + [f"gain_{part}" for part in PARTS]
+    expected = columns()
     missing = [name for name in expected if name not in header]
     unknown = [name for name in header if name not in expected]
     if missing or unknown or len(set(header)) != len(header):
         raise ValueError(f"{path}: columns {header}, expected {expected} in any order")
 
     # body
-    columns = {name: [] for name in header}
+    values = {name: [] for name in header}
     for number, row in enumerate(rows[1:], 2):
         if len(row) != len(header):
             raise ValueError(f"{path}: row {number} has {len(row)} fields against {len(header)}")
@@ -61,44 +71,53 @@ def load_table(path=TABLE):
                 raise ValueError(f"{path}: row {number}, {name}: {text!r} is not a number") from None
             if not math.isfinite(value):
                 raise ValueError(f"{path}: row {number}, {name} is not finite")
-            columns[name].append(value)
-    if columns["code"] != [float(code) for code in CODES]:
-        raise ValueError(f"{path}: codes {columns['code']} are not exactly 0 to 15 in order")
+            values[name].append(value)
+    if values["code"] != [float(code) for code in CODES]:
+        raise ValueError(f"{path}: codes {values['code']} are not exactly 0 to 15 in order")
 
     table = Table(source=notes[0].lstrip("# ").strip() if notes else "",
-                  s21={part: np.array(columns[f"s21_{part}"]) for part in PARTS},
-                  gain={part: np.array(columns[f"gain_{part}"]) for part in PARTS})
+                  s21={part: np.array(values[f"s21_{part}"]) for part in PARTS},
+                  gain={(part, temp): np.array(values[f"gain_{part}_{temperature_name(temp)}"])
+                        for part in PARTS for temp in TEMPERATURES})
     references = sorted(table.s21[part][REFERENCE_CODE] for part in PARTS)
     if any(upper - lower <= 0 for lower, upper in zip(references, references[1:])):
         raise ValueError(f"{path}: two parts share one S21 at code {REFERENCE_CODE}")
     return table
 
 
-def predicted_gain(measured_s21_db, table):
-    """Pin gain in dB at every code, interpolated between the parts by S21 at the reference code."""
+def predicted_gains(measured_s21_db, table):
+    """{temperature: pin gain in dB at every code}, interpolated between the two nearest parts
+    by S21 at the reference code, extrapolated from the outermost pair beyond the ends."""
     if not math.isfinite(measured_s21_db):
         raise TrimRefused(f"measured S21 {measured_s21_db} is not finite")
-
-    # two nearest parts, outermost pair beyond the ends
     ordered = sorted(PARTS, key=lambda part: table.s21[part][REFERENCE_CODE])
     lower, upper = (ordered[0], ordered[1]) \
         if measured_s21_db <= table.s21[ordered[1]][REFERENCE_CODE] else (ordered[1], ordered[2])
-
     x_lower = table.s21[lower][REFERENCE_CODE]
     x_upper = table.s21[upper][REFERENCE_CODE]
     weight = (measured_s21_db - x_lower) / (x_upper - x_lower)
-    return table.gain[lower] + weight * (table.gain[upper] - table.gain[lower])
+    return {temp: table.gain[(lower, temp)] + weight * (table.gain[(upper, temp)] - table.gain[(lower, temp)])
+            for temp in TEMPERATURES}
+
+
+def predicted_gain(measured_s21_db, table):
+    """Pin gain in dB at every code at 27 C and 1.2 V."""
+    return predicted_gains(measured_s21_db, table)[27]
 
 
 def choose(measured_s21_db, table):
-    """Trim code whose predicted pin gain is nearest the target, the lower code on a tie."""
-    gains = predicted_gain(measured_s21_db, table)
-    accepted = (gains >= ACCEPT_DB[0]) & (gains <= ACCEPT_DB[1])
+    """Trim code whose predicted gain, from -40 to 125 C, is centred nearest the target.
+
+    Only codes whose 27 C gain lies in the acceptance window count; the lower code wins a tie."""
+    gains = predicted_gains(measured_s21_db, table)
+    spread = np.array([gains[temp] for temp in TEMPERATURES])
+    centre = (spread.min(axis=0) + spread.max(axis=0)) / 2
+    accepted = (gains[27] >= ACCEPT_DB[0]) & (gains[27] <= ACCEPT_DB[1])
     if not accepted.any():
-        raise TrimRefused(f"measured S21 {measured_s21_db:.3f} dB: predicted gain spans "
-                          f"{gains.min():.2f} to {gains.max():.2f} dB, no code reaches "
+        raise TrimRefused(f"measured S21 {measured_s21_db:.3f} dB: predicted gain at 27 C spans "
+                          f"{gains[27].min():.2f} to {gains[27].max():.2f} dB, no code reaches "
                           f"{ACCEPT_DB[0]} to {ACCEPT_DB[1]} dB")
-    distance = np.abs(gains - TARGET_DB)
+    distance = np.where(accepted, np.abs(centre - TARGET_DB), np.inf)
     return int(np.flatnonzero(distance <= distance.min() + TIE_DB)[0])
 
 
@@ -119,8 +138,10 @@ def main(argv=None):
     except (ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
+    gains = predicted_gains(args.measured, table)
     print(f"code = {code}")
-    print(f"predicted_gain_db = {predicted_gain(args.measured, table)[code]:.4f}")
+    for temp in TEMPERATURES:
+        print(f"predicted_gain_{temperature_name(temp)}_db = {gains[temp][code]:.4f}")
     return 0
 
 

@@ -60,6 +60,27 @@ setplot noise1
 wrdata noise_divider.dat onoise_spectrum inoise_spectrum
 .endc
 """,
+    "sp_mixed": """* symmetric passive four-port: 200 ohm input shunts, 100 fF across the inputs,
+* 30 ohm in series, a tee of 40 ohm per side and 60 ohm to ground at the outputs
+v1 a 0 dc 0 ac 1 portnum 1 z0 50
+v2 b 0 dc 0 ac 0 portnum 2 z0 50
+v3 c 0 dc 0 ac 0 portnum 3 z0 50
+v4 d 0 dc 0 ac 0 portnum 4 z0 50
+rga a 0 200
+rgb b 0 200
+cd a b 100f
+rsa a c 30
+rsb b d 30
+rma c m 40
+rmb d m 40
+rx m 0 60
+.control
+set wr_vecnames
+set wr_singlescale
+sp lin 6 1e9 60e9
+wrdata sp_mixed.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+.endc
+""",
 }
 
 
