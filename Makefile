@@ -1,20 +1,31 @@
 PYTHON ?= python3
 CONFIG := signoff/vga24.toml
 
-.PHONY: all tables trim-table check-tables sim share bias test unit signoff crossings clean
+.PHONY: all layout extract picture tables trim-table check-tables sim share bias test unit signoff crossings clean
 
 all: check-tables
 	$(PYTHON) -m compileall -q vga24 benches
 	signoff validate $(CONFIG)
 
+# drawn core, never committed
+layout:
+	$(PYTHON) layout/vga_core.py --gds build/vga_core.gds
+
+# the extracted core that the trim table and the crossings simulate, as sign-off does
+extract: layout
+	signoff extract $(CONFIG) vga_core
+
+picture:
+	$(PYTHON) layout/vga_core.py --gds build/vga_core.gds --picture doc/vga_core.png
+
 # generated data, committed with their generators
 tables:
 	$(PYTHON) -m vga24.gmid --folder build/gmid
 
-trim-table:
+trim-table: extract
 	$(PYTHON) -m vga24.tabulate data/trim_table.csv
 
-check-tables:
+check-tables: extract
 	$(PYTHON) -m vga24.tabulate build/trim_table.csv --compare data/trim_table.csv
 
 sim:
@@ -35,10 +46,11 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/vga_core.toml
 
 test: all unit signoff
 
-crossings:
+crossings: extract
 	$(PYTHON) -m vga24.crossings
 
 clean:

@@ -1,5 +1,4 @@
 vga24 CS drain headroom above VDSAT
-.include cells/vga_core.sp
 .include cells/vga24.sp
 .include benches/harness.sp
 
@@ -32,16 +31,16 @@ cln outn 0 50f
 * carry the probe current, so the macro is not loaded. VDSAT follows the finger
 * width and length, so the probes must track any change of those in the stages
 eg1p probeg1p 0 xdut.in1p 0 1
-ed1p probed1p 0 xdut.xcore.xstage1.dp 0 1
+ed1p probed1p 0 xdut.xcore.drain1p 0 1
 xprobe1p probed1p probeg1p 0 0 sg13_lv_nmos w=80u l=0.13u ng=40
 eg1n probeg1n 0 xdut.in1n 0 1
-ed1n probed1n 0 xdut.xcore.xstage1.dn 0 1
+ed1n probed1n 0 xdut.xcore.drain1n 0 1
 xprobe1n probed1n probeg1n 0 0 sg13_lv_nmos w=80u l=0.13u ng=40
 eg2p probeg2p 0 xdut.in2p 0 1
-ed2p probed2p 0 xdut.xcore.xstage2.dp 0 1
+ed2p probed2p 0 xdut.xcore.drain2p 0 1
 xprobe2p probed2p probeg2p 0 0 sg13_lv_nmos w=64u l=0.13u ng=32
 eg2n probeg2n 0 xdut.in2n 0 1
-ed2n probed2n 0 xdut.xcore.xstage2.dn 0 1
+ed2n probed2n 0 xdut.xcore.drain2n 0 1
 xprobe2n probed2n probeg2n 0 0 sg13_lv_nmos w=64u l=0.13u ng=32
 
 .control

@@ -1,5 +1,4 @@
 vga24 supply current in power-down and in operation
-.include cells/vga_core.sp
 .include cells/vga24.sp
 
 .param tr=100p

@@ -1,5 +1,4 @@
 vga24 kick response of the gate-coil loops
-.include cells/vga_core.sp
 .include cells/vga24.sp
 .include benches/harness.sp
 
@@ -30,18 +29,18 @@ cln outn 0 50f
 * a kick on the p side alone is half differential and half common mode, and by
 * the stages' symmetry the difference and the mean of the pair hold the two modes
 ik1 0 xdut.cas1p pwl(0 0 0.2n 0 0.202n {0.5m*(kick==1)} 0.21n {0.5m*(kick==1)} 0.212n 0)
-ik2 0 xdut.xcore.xstage1.dp pwl(0 0 0.2n 0 0.202n {0.5m*(kick==2)} 0.21n {0.5m*(kick==2)} 0.212n 0)
+ik2 0 xdut.xcore.drain1p pwl(0 0 0.2n 0 0.202n {0.5m*(kick==2)} 0.21n {0.5m*(kick==2)} 0.212n 0)
 ik3 0 xdut.out1p pwl(0 0 0.2n 0 0.202n {0.5m*(kick==3)} 0.21n {0.5m*(kick==3)} 0.212n 0)
 ik4 0 xdut.cas2p pwl(0 0 0.2n 0 0.202n {0.5m*(kick==4)} 0.21n {0.5m*(kick==4)} 0.212n 0)
-ik5 0 xdut.xcore.xstage2.dp pwl(0 0 0.2n 0 0.202n {0.5m*(kick==5)} 0.21n {0.5m*(kick==5)} 0.212n 0)
+ik5 0 xdut.xcore.drain2p pwl(0 0 0.2n 0 0.202n {0.5m*(kick==5)} 0.21n {0.5m*(kick==5)} 0.212n 0)
 
 .control
 set wr_vecnames
 set wr_singlescale
 set names = ( cas1 drain1 tank cas2 drain2 )
-set nodep = ( xdut.cas1p xdut.xcore.xstage1.dp xdut.out1p xdut.cas2p xdut.xcore.xstage2.dp )
-set noden = ( xdut.cas1n xdut.xcore.xstage1.dn xdut.out1n xdut.cas2n xdut.xcore.xstage2.dn )
-save xdut.cas1p xdut.cas1n xdut.xcore.xstage1.dp xdut.xcore.xstage1.dn xdut.out1p xdut.out1n xdut.cas2p xdut.cas2n xdut.xcore.xstage2.dp xdut.xcore.xstage2.dn
+set nodep = ( xdut.cas1p xdut.xcore.drain1p xdut.out1p xdut.cas2p xdut.xcore.drain2p )
+set noden = ( xdut.cas1n xdut.xcore.drain1n xdut.out1n xdut.cas2n xdut.xcore.drain2n )
+save xdut.cas1p xdut.cas1n xdut.xcore.drain1p xdut.xcore.drain1n xdut.out1p xdut.out1n xdut.cas2p xdut.cas2n xdut.xcore.drain2p xdut.xcore.drain2n
 option noinit
 foreach g 0 1 2 3
   let on1 = $g >= 1

@@ -9,11 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from vga24 import spice, sweep  # noqa: E402
 
-CELLS = ("coil", "vga_stage1", "vga_stage2", "vga_mirror", "vga_bias", "vga_trim")
-
-
 def gains(folder, dumps):
-    text = "".join((spice.ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS)
+    text = spice.cells(extracted=False)
     if not dumps:
         text, count = re.subn(r"(?m)^xdump\S* .*\n", "", text)
         if not count:

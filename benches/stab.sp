@@ -1,5 +1,4 @@
 vga24 four-port S-parameters for differential and common-mode mu
-.include cells/vga_core.sp
 .include cells/vga24.sp
 .include benches/harness.sp
 

@@ -16,17 +16,19 @@ xrfeed1 iref vbias1 vss rppd w=0.5u l=3.7u b=0
 xrfeed2 iref vbias2 vss rppd w=0.5u l=3.7u b=0
 xcvb1 vbias1 vss cap_cmim w=30u l=30u
 xcvb2 vbias2 vss cap_cmim w=30u l=30u
-* 3 kohm at the stage-1 gates, 10 kohm at stage 2
-xrg1p vbias1 in1p vss rppd w=0.5u l=5.6u b=0
-xrg1n vbias1 in1n vss rppd w=0.5u l=5.6u b=0
+* 1 kohm at the stage-1 gates, 10 kohm at stage 2. the 1 kohm widens the window of the
+* neutralising capacitors on the extraction, for about 0.2 dB of noise figure
+xrg1p vbias1 in1p vss rppd w=0.5u l=1.8u b=0
+xrg1n vbias1 in1n vss rppd w=0.5u l=1.8u b=0
 xrg2p vbias2 in2p vss rppd w=0.5u l=19u b=0
 xrg2n vbias2 in2n vss rppd w=0.5u l=19u b=0
 
 * stage 1 load tanks
-* 0.33 nH with the stage-2 input centres the tank at 24 GHz. the 3 kohm shunt is
+* 0.22 nH with the stage-2 input and the drawn wiring centres the tank at 24 GHz, which
+* is narrow, so the value follows the extraction. the 3 kohm shunt is
 * light because stage-1 gain keeps the stage-2 cascodes out of the noise figure
-xlload1p vdd out1p vss coil l=283p
-xlload1n vdd out1n vss coil l=283p
+xlload1p vdd out1p vss coil l=222p
+xlload1n vdd out1n vss coil l=222p
 xrload1p vdd out1p vss rppd w=0.5u l=5.6u b=0
 xrload1n vdd out1n vss rppd w=0.5u l=5.6u b=0
 
@@ -43,9 +45,9 @@ xcvcas1 vcas1 vss cap_cmim w=26u l=26u
 xc12p out1p in2p cap_cmim w=20u l=20u
 xc12n out1n in2n cap_cmim w=20u l=20u
 
-* stage 2 load tanks, 50 fF of mixer input outside, 250 ohm shunt
-xlload2p vdd outp vss coil l=396p
-xlload2n vdd outn vss coil l=396p
+* stage 2 load tanks, 50 fF of mixer input outside, 300 ohm shunt, centred on the extraction
+xlload2p vdd outp vss coil l=293p
+xlload2n vdd outn vss coil l=293p
 xrload2p vdd outp vss rppd w=2u l=2.05u b=0
 xrload2n vdd outn vss rppd w=2u l=2.05u b=0
 
@@ -61,21 +63,5 @@ xcvcas2 vcas2 vss cap_cmim w=26u l=26u
 * supply decoupling
 xcdvdd vdd vss cap_cmim w=115u l=115u
 
-* estimated wire loads on the core nets, dropped once the core is extracted
-cw1 in1p vss 5f
-cw2 in1n vss 5f
-cw3 out1p vss 8f
-cw4 out1n vss 8f
-cw5 cas1p vss 5f
-cw6 cas1n vss 5f
-cw7 in2p vss 5f
-cw8 in2n vss 5f
-cw9 outp vss 8f
-cw10 outn vss 8f
-cw11 cas2p vss 5f
-cw12 cas2n vss 5f
-cw13 iref vss 5f
-cw14 vcas1 vss 5f
-cw15 vcas2 vss 5f
 
 .ends vga24

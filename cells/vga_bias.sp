@@ -9,27 +9,27 @@ xpdinvn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 * so the CS gm follows 1/R. a long-channel pair with rsil in R was tried and rejected,
 * because no blend gave both ends of the gm curve over temperature. rhigh is about
 * a quarter of R, so that gm rises about 7% from 27 to 125 C against the coils' metal
-xp1 n1 vbp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=9
-xp2 vbp vbp vdd vdd sg13_lv_pmos w=18u l=0.5u ng=9
-xn1 n1 n1 vss vss sg13_lv_nmos w=1u l=0.13u
-xn2 x2 n1 nr vss sg13_lv_nmos w=8u l=0.13u ng=8
-xrh nr nm vss rhigh w=2u l=1.31u b=0
-xrp nm vss vss rppd w=1u l=9.7u b=0
+xp1 n1 vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=36
+xp2 vbp vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=36
+xn1 n1 n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4
+xn2 x2 n1 nr vss sg13_lv_nmos w=32u l=0.13u ng=32
+xrh nr nm vss rhigh w=8u l=1.31u b=0
+xrp nm vss vss rppd w=4u l=9.7u b=0
 
 * cascode bias
 * without xcas the drain of xn2 follows vdd and moves iref about 3.5% per 0.1 V.
 * nc sits one VGS (xnd, near the xn1 density) plus a drop that tracks the drop across R
-xcas vbp nc x2 vss sg13_lv_nmos w=20u l=0.5u ng=4
-xp3 nc vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3
-xrbh nc nb vss rhigh w=2u l=1.55u b=0
-xrbp nb nd vss rppd w=1u l=11.5u b=0
-xnd nd nd vss vss sg13_lv_nmos w=0.25u l=0.13u
+xcas vbp nc x2 vss sg13_lv_nmos w=80u l=0.5u ng=16
+xp3 nc vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12
+xrbh nc nb vss rhigh w=8u l=1.55u b=0
+xrbp nb nd vss rppd w=4u l=11.5u b=0
+xnd nd nd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * supply compensation
 * the 0.5 um PMOS units, short for a fast wake, still raise iref about 3.5% per 0.1 V.
 * a current from vdd into R, cut in power-down, takes that back at every corner
 xswc vc pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrc vc nr vss rhigh w=0.5u l=45u b=0
+xrc vc nr vss rhigh w=2u l=45u b=0
 
 * output
 xpo0 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u

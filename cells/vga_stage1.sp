@@ -1,4 +1,4 @@
-.subckt vga_stage1 inp inn outp outn casp casn vss
+.subckt vga_stage1 inp inn outp outn casp casn dp dn vss
 
 * common-source pair
 * 2.3 mA per side at trim 6, 29 uA/um, gm near 20 mS. 2 um fingers, the replica's own
@@ -12,11 +12,11 @@ xcasp outp casp dp vss sg13_lv_nmos w=80u l=0.13u ng=40
 xcasn outn casn dn vss sg13_lv_nmos w=80u l=0.13u ng=40
 
 * neutralisation
-* about 34 fF from each drain to the opposite gate, near the CS device's Cgd, which
-* otherwise carries the boosted cascode's source impedance back to the input as
-* negative resistance (ff, -40 C, trim 15). 4 um leaves it, 6 um over-neutralises
-* near 45 GHz
-xneup dn inp cap_cmim w=4.75u l=4.75u
-xneun dp inn cap_cmim w=4.75u l=4.75u
+* about 50 fF from each drain to the opposite gate, the CS device's Cgd plus the drawn
+* drain wiring, cancels the path that carries the boosted cascode's source impedance back
+* to the input as negative resistance (ff, -40 C, trim 15). on the extraction 5.25 um
+* leaves it and 5.75 um over-neutralises near 37 GHz at ss, 125 C
+xneup dn inp cap_cmim w=5.6u l=5.6u
+xneun dp inn cap_cmim w=5.6u l=5.6u
 
 .ends vga_stage1

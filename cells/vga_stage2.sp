@@ -1,4 +1,4 @@
-.subckt vga_stage2 inp inn outp outn casp casn gain1 gain2 gain3 vcas pd vdd vss
+.subckt vga_stage2 inp inn outp outn casp casn dp dn gain1 gain2 gain3 vcas pd vdd vss
 
 * common-source pair
 * the stage-1 density in 32 fingers, 1.8 mA per side at trim 6

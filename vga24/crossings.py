@@ -10,8 +10,6 @@ from pathlib import Path
 
 from vga24 import spice
 
-CELLS = ("coil", "vga_stage1", "vga_stage2", "vga_mirror", "vga_bias", "vga_trim")
-
 # name, process, passives, vdd, temperature
 CROSSINGS = (
     ("ss_bcs_cold", "ss", "bcs", 1.08, -40),
@@ -34,7 +32,7 @@ def prepare(folder, process, passives, vdd, temp):
     header = folder / "header.spice"
     header.write_text(spice.header(process=process, res=passives, cap=passives, temp=temp, vdd=vdd))
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((spice.ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
+    netlist.write_text(spice.cells())
     return header, netlist
 
 

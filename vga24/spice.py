@@ -7,6 +7,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+LEAVES = ("coil", "vga_bias", "vga_trim")
+CORE = ("vga_core", "vga_stage1", "vga_stage2", "vga_mirror")
+EXTRACTED = ROOT / "build" / "extracted" / "vga_core.spice"
+
+
+def cells(extracted=True):
+    """The macro's leaf cells as one netlist text, with the core extracted from its layout
+    (signoff extract, as sign-off simulates it) or from its schematic."""
+    text = "".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in LEAVES)
+    if not extracted:
+        return text + "".join((ROOT / "cells" / f"{cell}.sp").read_text() for cell in CORE)
+    if not EXTRACTED.is_file():
+        raise RuntimeError(f"{EXTRACTED} is missing: run make extract")
+    return text + EXTRACTED.read_text()
+
+
 def kit():
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, "ihp-sg13g2").is_dir():

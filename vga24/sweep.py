@@ -15,7 +15,6 @@ FREQUENCY = 24e9
 SOURCE = "vsrc srcd 0 dc 0 ac {1-sp}"
 
 FIXTURE = """
-.include cells/vga_core.sp
 .include cells/vga24.sp
 .include benches/harness.sp
 
@@ -77,7 +76,7 @@ def settings(trim, gain, sp, temp=None):
 def signature():
     """Operating point at the reference, printed so that two runs can show they hold one die."""
     return settings(REFERENCE_CODE, [0, 0, 0], 0) + [
-        "op", "let die_iref = v(xdut.iref)", "let die_drain = v(xdut.xcore.xstage1.dp) - v(xdut.xcore.xstage1.dn)",
+        "op", "let die_iref = v(xdut.iref)", "let die_drain = v(xdut.xcore.drain1p) - v(xdut.xcore.drain1n)",
         'echo "die_iref = $&die_iref"', 'echo "die_drain = $&die_drain"']
 
 

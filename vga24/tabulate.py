@@ -9,8 +9,6 @@ from pathlib import Path
 
 from vga24 import spice, sweep, trim
 
-CELLS = ("coil", "vga_stage1", "vga_stage2", "vga_mirror", "vga_bias", "vga_trim")
-
 # the passives of the corners that sign-off judges for each process part
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
 TOLERANCE_DB = 0.05
@@ -20,7 +18,7 @@ WORKERS = 3
 def simulate(part, temp, folder):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.spice"
-    netlist.write_text("".join((spice.ROOT / "cells" / f"{cell}.sp").read_text() for cell in CELLS))
+    netlist.write_text(spice.cells())
     header = spice.header(process=part, res=PASSIVES[part], cap=PASSIVES[part], temp=temp, vdd=1.2)
     deck = sweep.deck(header, netlist, temp, 1.2, gains=("000",), noise=False, tester=temp == 27)
     return sweep.parse(spice.run(deck, folder, name=part))
