@@ -1,4 +1,7 @@
 vga24 four-port S-parameters for differential and common-mode mu
+.include cells/coil.sp
+.include cells/vga_bias.sp
+.include cells/vga_trim.sp
 .include cells/vga24.sp
 .include benches/harness.sp
 

@@ -1,4 +1,5 @@
 vga24 start-up of the constant-gm reference into its real load
+.include cells/vga_mirror.sp
 .param ramp=0 asleep=0
 
 * supply through 0.5 ohm and 1 nH, ramped over 10 us with ramp=1

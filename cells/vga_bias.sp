@@ -8,7 +8,9 @@ xpdinvn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 * the pair has the CS devices' length and xn1 runs at their density (about 29 uA/um),
 * so the CS gm follows 1/R. a long-channel pair with rsil in R was tried and rejected,
 * because no blend gave both ends of the gm curve over temperature. rhigh is about
-* a quarter of R, so that gm rises about 7% from 27 to 125 C against the coils' metal
+* a quarter of R, so that gm rises about 7% from 27 to 125 C against the coils' metal.
+* the core runs four times the current that it needs, in four times the area, to cut the
+* mismatch spread of iref (11.4% to 9.8% of stage current over 12 samples)
 xp1 n1 vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=36
 xp2 vbp vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=36
 xn1 n1 n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4

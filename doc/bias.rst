@@ -3,45 +3,41 @@ Bias, trim and power-down
 
 Reference
 ---------
-vga_bias is a beta-multiplier constant-gm reference. Two PMOS units (2 um by 0.5 um each) feed
-each branch. The NMOS pair has a ratio of 4 and its source resistor is about 12.6 kohm, made of
-rhigh (1 um by 2 um) in series with rppd (1 um by 37 um). rhigh falls 2300 ppm/K and rppd rises
-170 ppm/K, so the resistor falls when hot and the transconductance of a device biased from it
-rises, which offsets the coils' metal.
+vga_bias is a beta-multiplier constant-gm reference whose NMOS pair has the CS devices' length
+(0.13 um), with a ratio K of 8. Its diode device runs at the CS density, so the gm of a CS device
+biased from iref follows 1/R. R is about a quarter rhigh (-2300 ppm/K) and the rest rppd, so the
+CS gm rises about 7% from 27 to 125 C and falls about 6% at -40 C, which holds the gain against
+the coils' metal. A long-channel pair with rsil in R was tried on the block testbench, and no
+blend gave both ends of that curve.
 
-The outputs are PMOS units on vbp. iref is ten units into the master replica of vga_mirror, and
-icas is forty units into the cascode-bias diode of vga_mirror, whose node vcas is also the return
-of every gate coil.
+A cascode on the K-side devices, biased by a small branch of three PMOS units into a resistor
+and a diode, keeps their drain from following vdd. A current from vdd into R, cut in
+power-down, cancels the remaining rise of the 0.5 um PMOS output units with vdd, so iref moves
+by about 1% between 1.08 and 1.32 V. The core devices and resistors run four times the current
+that they need, in four times the area, to cut the mismatch spread of iref.
 
-The currents below are operating points of vga_bias into vga_mirror (trim DAC off), from a
-scratch sweep of this netlist at the corners shown.
+iref is 30 PMOS units of 2 um by 0.5 um on vbp, into the replica fingers of vga_mirror. The trim
+DAC adds 1, 2, 4 and 8 units of its own, about 3 uA each, so a step is 2.2% to 3.2% of iref.
 
-| Process, supply, temperature | iref (uA) | icas (uA) |
-|---|---|---|
-| tt, 1.2 V, -40 C | 27.3 | 97.5 |
-| tt, 1.2 V, 27 C | 37.1 | 127 |
-| tt, 1.2 V, 125 C | 56.0 | 149 |
-
-A first cut with rhigh taking about 45% of the resistor (1 um by 4.4 um with 30 um of rppd) made
-the current rise 2.3 times from -40 to 125 C and left the held gain near 11 dB at -40 C, so the
-rhigh share was cut to about a quarter.
-
-The icas device keeps only about 0.1 V across it at ss, 1.08 V, -40 C, where vcas is near 0.9 V,
-so it leaves saturation there and icas falls. This margin is the tightest in the bias chain.
+The block testbench (``make bias``, benches/bias.py) runs vga_bias, vga_trim and vga_mirror with
+a stage's replica (an 80 um CS device whose drain sits one cascode VGS below vdd) at tt, ss with
+wcs and ff with bcs passives, -40, 27 and 125 C and 1.08, 1.2 and 1.32 V, and prints iref and the
+CS gm at codes 0, 6 and 15. Run on 2026-12-22 at 27 C, 1.2 V and code 6, it gave iref of 112.6 uA
+and a CS gm of 19.90 mS at tt. The gm at ss and ff parts was 0.830 and 1.201 times the tt value,
+because R itself spreads between the wcs and bcs corners.
 
 Trim DAC
 --------
-vga_trim has 1, 2, 4 and 8 units, each an instance of the reference's own PMOS unit on vbp, so the
-step is a tenth of iref at every corner. Each unit is switched at its source by a PMOS driven from
-a NAND of its trim bit and the inverted pd, so power-down turns every unit off whatever the code.
-The stage currents follow iref plus the DAC current through the master replica.
+vga_trim has 1, 2, 4 and 8 units, each an instance of the reference's own PMOS unit on vbp.
+Each unit is switched at its source by a PMOS driven from a NAND of its trim bit and the
+inverted pd, so power-down turns every unit off whatever the code.
 
 Start-up and power-down
 -----------------------
 The start-up node st is pulled up by a weak long PMOS and held low by a sense device once the
 reference carries current. While st is high an injector pulls vbp down. pd cuts the pull-up and
 grounds st, so neither the injector nor the sense branch draws current in power-down. pd also
-pulls vbp to vdd and the NMOS gates of the reference to vss.
+pulls vbp to vdd, the NMOS gates of the reference to vss and cuts the supply compensation.
 
 The startup testbench (benches/startup.sp) starts the reference into vga_trim at code 6 and into
 vga_mirror, from a 10 us supply ramp and from pd release out of an operating point solved with pd

@@ -4,9 +4,10 @@ vga24 datasheet
 vga24 is a 24 GHz variable-gain amplifier hard macro in IHP SG13G2 for a 22 to 26 GHz radar
 receiver. It amplifies a differential signal from a 100 ohm source into the 50 fF per side of a
 mixer input, with a 3-bit thermometer gain code and a 4-bit trim code that production sets once
-from one tester measurement. Every figure here is from the schematic netlist (cells/), simulated
-by ngspice 45 under the project's sign-off run, with estimated wire loads. The core is not drawn
-yet, so nothing here is from an extracted layout.
+from one tester measurement. The core (both stages and the mirror) is drawn and every figure
+here simulates its extraction (capacitance only). The coils, resistors, MIM capacitors, the
+reference and the DAC around it are simulated from their schematics. The figures are from
+ngspice 45 under the project's sign-off run named in the README.
 
 Pins
 ----
@@ -48,30 +49,94 @@ Gain is the differential output voltage over the differential input voltage at t
 100 ohm source and 50 fF per side in place, at 24 GHz. The tester measures the differential S21
 between 100 ohm ports at 27 C, 1.2 V, gain code 000 and trim code 6. The trim procedure
 (``python3 -m vga24.trim S21_DB``) places the part between the tt, ss and ff curves of
-data/trim_table.csv by that value and returns the code whose predicted pin gain is nearest 14 dB.
-It refuses a value that is not finite or for which no code reaches 12.5 to 15.5 dB. The code is
-then held over supply and temperature.
+data/trim_table.csv by that value, predicts its gain at every code at -40, 27 and 125 C, and
+returns the code whose predicted range over temperature is centred nearest 14 dB. It refuses a
+value that is not finite or for which no code reaches 12.5 to 15.5 dB at 27 C. The code is then
+held over supply and temperature. ``make trim-table`` generates the table from the extracted
+core.
 
 .. image:: trim_table.png
 
-The plot is drawn by ``python3 -m vga24.plots`` from data/trim_table.csv, which
-``make trim-table`` generates from whole-circuit runs.
+The plot is drawn by ``python3 -m vga24.plots`` from data/trim_table.csv.
 
 Figures
 -------
-The table is spec/table.md of the sign-off run named in the README, which holds the run and the
-state of each row. The rows not met are listed in signoff/pending with their reasons.
+The README's results table gives each figure at tt and at its worst corner, from the sign-off
+run of 2026-12-22 on the extracted core. Rows that are not met are listed in signoff/pending
+with their best figures and the attempts made.
 
 Power-down and wake-up
 ----------------------
-With pd asserted the reference, the DAC, the start-up and every RF gate are off. The stage
-currents are set from the master replica in vga_mirror, so they follow iref plus the DAC current.
-After pd falls the reference starts, vbias charges the coupling capacitors of the CS gates, and
-the output envelope settles. The wake testbench trims first, then releases pd with a 100 ps edge
-while a -40 dBm tone at 24 GHz is applied, and takes settle_ns as the last time at which the
-envelope lies outside 1 dB of its final value.
+With pd asserted the reference, the DAC, the start-up branch and every RF gate are off: the two
+cascode-gate lines are inverters of pd, which pull to vss, the dump gates are held at vss, and
+the replica node is pulled down. The stage currents are set from the replica fingers in each
+CS array, so they follow iref plus the DAC current. After pd falls the reference starts within
+about 25 ns, each stage's gate-bias line charges through its 2 kohm feed, and the output
+envelope settles. The wake testbench trims first, then releases pd with a 100 ps edge while a
+-40 dBm tone at 24 GHz is applied. At tt the envelope settled in 94.6 ns.
 
-Margins
--------
-vcas is one cascode VGS plus about 0.3 V above vss at tt. At ss, 1.08 V and -40 C it sits near 0.9 V and
-leaves about 0.1 V across the icas source, which is below that device's saturation voltage.
+Layout
+------
+.. image:: vga_core.png
+
+The core is 154.4 um by 42.8 um (``make layout``, ``make picture``). Each stage is a 2 by 2
+common-centroid array of CS and cascode strips on shared diffusion, with the replica finger and
+two dummies in the centre gap and shorted dummies at the ends. The p and n halves mirror about
+the horizontal centre line. The dump units of stage 2 run in a row on each side, the
+cascode-gate line switches and the dump-gate logic sit between the stages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - x, y (um, from the lower left corner)
+   * - in1p, in1n
+     - TopMetal1
+     - 1.00, 28.00 and 1.00, 14.80
+   * - cas1p, cas1n
+     - TopMetal1
+     - 19.72, 41.80 and 19.72, 1.00
+   * - out1p, out1n
+     - TopMetal1
+     - 38.27, 41.80 and 38.27, 1.00
+   * - in2p, in2n
+     - TopMetal1
+     - 119.53, 41.80 and 119.53, 1.00
+   * - cas2p, cas2n
+     - TopMetal1
+     - 137.33, 41.80 and 137.33, 1.00
+   * - outp, outn
+     - TopMetal1
+     - right edge, 31.00 and 11.80
+   * - vcas1, vcas2
+     - Metal3
+     - top edge, 57.19 and 103.46
+   * - pd, gain1, gain2, gain3, iref
+     - Metal3
+     - bottom edge, 58.19 to 62.19 in 1 um steps
+   * - vdd
+     - TopMetal2
+     - 2 um rails along the top and bottom edges
+   * - vss
+     - TopMetal2
+     - 2.2 um rail on the centre line
+
+The port positions were read from the layout script before the last resize of the stage-1
+neutralising capacitors, which moved the right-hand ports by under 1 um.
+
+Known limits
+------------
+- The boosted stages are regenerative. At code 6 and tt the gain at 22 and 26 GHz is about
+  15 dB under the gain at 24 GHz on the extraction, so the useful band is about 1.5 GHz wide,
+  and the load coils (outside the core) must be re-centred after any change of the drawn core.
+- The gain moves about 2.2 dB per dB of stage current. The process spread of the held gain at
+  code 6 (ss with wcs passives to ff with bcs passives, 27 C) is larger than 15 trim steps span,
+  so ff parts are refused by the trim procedure and ss parts reach 12 dB only at code 15.
+  The steps reach 0.9 dB at low codes.
+- The CS drains follow vdd while the replica's drain does not, so the held gain moves about
+  1.5 dB for 0.12 V of supply.
+- The noise figure on the extraction is 12 dB at tt, over the 8 dB limit.
+- The wake testbench's envelope differs from the AC gain by more than 1 dB at the ss corners,
+  where the transient's trapezoidal rule shifts the narrow tanks, and the testbench then
+  refuses the run.

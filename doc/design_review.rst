@@ -4,9 +4,9 @@ Design review
 The plan was read against the specification by reviewers who had no part in it, working
 concrete cases by hand calculation and small half-circuit models. No ngspice run was made
 in the review. The table keeps each finding, the fix taken into the design or the reason
-for none, the run that covers it and its state in the first cut. A second set of cases,
-found by reading the plan, is at the end. "Open" means the covering run exists and the
-row is on the pending list.
+for none, the run that covers it and its state. A second set of cases, found by reading the
+plan, follows, then the findings measured on the first cut and the review of the revised
+plan. "Open" means the covering run exists and the row is on the pending list.
 
 Findings
 --------
@@ -134,6 +134,140 @@ Second reading
    * - S3
      - A growth ratio taken 1 ns after a kick passes a small mode that grows slowly under a large damped response.
      - serious
-     - Each kick is followed for 5 ns, and a decay figure requires the ringing to fall from the 1 to 2 ns window to the 4 to 5 ns window, above a floor of 1% of the kick's own first response.
+     - Each kick is followed for 5 ns, and a decay figure requires the ringing to fall from the 1 to 2 ns window to the 4 to 5 ns window. The floor under the 1 to 2 ns window is now 0.1% of the kick's first response (see V5).
      - kick bench, decay row, measurement tests
      - built
+
+Measured findings on the first cut
+----------------------------------
+
+The first cut was measured on the schematic after it landed. Each finding is a case that
+failed in simulation. "Met" and "open" refer to the sign-off run named in the README, on the
+extracted core; an open row is on the pending list with its best figure and its attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - State
+   * - V1
+     - The shared cascode-gate line (one VGS plus 2.2 kohm times icas) left the CS devices 60 mV into triode at tt, trim 15, and 26 mV at ss, 1.08 V, -40 C, where the held gain fell to 9.7 dB and rose no more with the trim code.
+     - serious
+     - Each stage's gate coils return to their own line, an inverter of pd (PMOS to vdd, NMOS to vss) with 1 pF beside it. Stage 2's signal cascode is as wide as its CS device, since at code 000 it carries all of the current.
+     - project row headroom (at least 80 mV, trim 0 and 15, every gain code, -40, 27 and 125 C)
+     - met, least 135 mV at ss, 125 C on the schematic
+   * - V2
+     - An L = 1 um reference held its own gm, not the CS gm, so the held gain fell 2.1 dB at -40 C.
+     - serious
+     - The reference pair has the CS length and its diode runs at the CS density, and R is about a quarter rhigh, so the CS gm follows 1/R and rises 7% at 125 C against the coils' metal (block testbench ``make bias``).
+     - gain_trimmed at -40, 27 and 125 C, bias block testbench
+     - built; the held gain is within 1.6 dB of its 27 C value at tt, open at the process corners (see P5)
+   * - V3
+     - 420 um of off dumps per side cost 4 dB of stage 2.
+     - serious
+     - 4, 10 and 28 units of 10 um (6.6 signal-cascode widths), gates switched between vcas2 and vss. ``make share`` on the schematic at tt, trim 6 (2026-12-22): 17.3 dB of range, and the dumps cost 5.5 dB against a stage 2 with them deleted, more than the 3 dB budget.
+     - gain_range, stage-2 share testbench
+     - range met at every corner; the cost is over budget
+   * - V4
+     - A common-mode kick on stage 2's cascode gates moved stage 1's through the shared vcas and vdump.
+     - serious
+     - Separate cascode-gate lines, no vdump, and each stage's CS gate bias fed from the replica through its own 2 kohm and 1.35 pF.
+     - kick testbench (both modes, every node pair), common-mode mu row
+     - met
+   * - V5
+     - The decay figure passed an undamped ring at 0.9% of the kick and a ring growing from 0.5%, and failed a slow 5 mV tail.
+     - serious
+     - Each kick is its own transient from a settled operating point, the response below about 2 GHz is removed by a local cubic fit before the figures are taken, the floor is 0.1% of the first response and kick_decay is held to 0.5.
+     - the three cases as tests of the measurement, kick_decay row
+     - met
+   * - V6
+     - The stab testbench's ideal baluns shorted the input common mode, so common-mode stability was never judged.
+     - serious
+     - A four-port run with single-ended 50 ohm ports, converted to mixed mode: Sdd at 100 ohm and Scc at 25 ohm.
+     - project row stability_common_mode
+     - met
+   * - V7
+     - ff parts trimmed to code 1, whose 1.1 dB steps and hot drift gave 16.4 dB at ff with wcs passives, 1.32 V, 125 C.
+     - serious
+     - The trim table holds each process curve at -40, 27 and 125 C, and the procedure chooses the code whose predicted drift window is centred nearest 14 dB. The reference is about 32 units at code 0.
+     - procedure tests, gain_trimmed rows
+     - built; steps still reach 0.9 dB at low codes on the extraction, open
+   * - V8
+     - Noise figure 10.8 dB at ss_hot.
+     - serious
+     - Stage-1 load shunt raised to 3 kohm, input shunts replaced by neutralisation, headroom restored.
+     - noise_figure row
+     - open
+   * - V9
+     - 23 mA at tt and 25 mA at ss_hot, trim 15.
+     - serious
+     - Stage currents cut to 2.2 mA (stage 1) and 1.7 mA (stage 2) per device at tt, trim 6.
+     - supply_current row
+     - met
+   * - V10
+     - The replica was one 1.15 um finger against 2 um CS fingers.
+     - minor
+     - Each stage's array holds one replica finger of its own CS finger, 2 um by 0.13 um, with dummies.
+     - gain_trimmed_mismatch
+     - built; the mismatch row is open
+   * - V11
+     - Wake-up of 144 ns, set by about 30 ns on vbias.
+     - minor
+     - Each stage's feed (2 kohm) times the capacitance on its line (1.35 pF decoupling, the coupling MIMs through the gate resistors) is under 7 ns.
+     - wake_up row
+     - met
+   * - V12
+     - Comments contradicted by runs, coil self-resonance of 119 to 265 GHz from too little shunt capacitance, a missing crossings module.
+     - minor
+     - Comments rewritten with the cells, the coil's capacitances taken from the thesis's element equations (Coil model), ``make crossings`` built.
+     - coil tests, doc/crossings.rst
+     - built
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - State
+   * - P1
+     - 17 dB of range needs at least 6.1 dump widths, whose cost at code 000 exceeds a 1.5 dB cap.
+     - serious
+     - Range set for about 16.5 dB with 6.6 widths, cost carried by stage 2, set on the share testbench.
+     - share testbench, gain_range
+     - range met; cost 5.5 dB, see V3
+   * - P2
+     - The supply budget was wrong by construction at trim 15.
+     - serious
+     - At most 2.4 mA per device at tt, trim 6.
+     - supply_current
+     - met
+   * - P3
+     - With cascode gates at vdd a narrow cascode leaves the CS device in triode at ss_hot, trim 15.
+     - serious
+     - CS and cascode sized at ss, 125 C, trim 15 first; the stage-2 signal cascode is as wide as its CS device.
+     - headroom row
+     - met
+   * - P4
+     - A reference pair at the CS length moves the held gain 1.2 to 1.5 dB over the supply range.
+     - serious
+     - A cascode on the reference's K-side devices and a supply compensation current hold iref within 1% from 1.08 to 1.32 V. The stages themselves still move the gain by about 1.5 dB, because the CS drains follow vdd while the replica's drain does not.
+     - project row gain_trimmed_supply
+     - open
+   * - P5
+     - With iref near 12 LSB the steps near code 0 approach 0.9 dB.
+     - serious
+     - iref is about 32 units at code 0. The gain still moves about 2.2 dB per dB of stage current, so steps reach 0.9 dB and the process spread (about 14 dB from ss to ff at code 6 on the extraction) exceeds what 15 steps can span.
+     - procedure tests, gain_trimmed
+     - open

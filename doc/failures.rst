@@ -24,7 +24,7 @@ node carries no decoupling, so it sits near 3 kohm and 0.15 pF. Growth fell to 0
 
 Output port negative resistance near 35 GHz
 -------------------------------------------
-With a 300 ohm shunt across the stage-2 gate coils, the output port showed |S22| up to 1.16
+With a 300 ohm shunt across the stage-2 gate coils, the output port showed ``|S22|`` up to 1.16
 between 32 and 37 GHz and the least mu was 0.82. The boosted cascode presents negative
 resistance at its drain above the gate-coil resonance. The shunt was lowered to about
 110 ohm, which costs 0.7 dB of gain and lifts the least mu above 1.1.
@@ -32,7 +32,7 @@ resistance at its drain above the gate-coil resonance. The shunt was lowered to 
 Input negative resistance at minimum gain
 -----------------------------------------
 After stage 1 was widened to 76 um for noise, the input showed a few ohm of negative
-resistance at 24 GHz (|S11| 1.04 at code 111, mu -1.56). Cgd of the CS device couples the
+resistance at 24 GHz (``|S11|`` 1.04 at code 111, mu -1.56). Cgd of the CS device couples the
 boosted cascode's source impedance back to the gate. The 10 kohm gate bias resistors of
 stage 1 could not hold it, and 600 ohm can, for 0.2 dB of noise figure.
 
@@ -69,3 +69,54 @@ Supply current over the limit
 At trim 15 the macro draws 23.0 mA at tt and 25.0 mA at ss_hot against 20 mA. Widening stage 1
 for noise, with its current, and the smaller rhigh share, which raised iref to 37 uA at tt, both
 added to it. The row stays open.
+
+Tanks detuned by the drawn wiring
+---------------------------------
+The schematic carried 5 to 8 fF of estimated wiring on each core net. The extraction gave 25 to
+35 fF on the RF nets and 92 fF on each stage-2 CS drain, where the dump rows run beside the vdd
+rails. Both load tanks moved down to about 21.5 GHz and the maximum gain at 24 GHz fell from
+14.9 dB to -1.5 dB at tt, trim 6, because the boosted stages are narrow. The load coils, which
+lie outside the core, were re-centred on the extracted netlist (0.28 to 0.22 nH and 0.40 to
+0.29 nH), and they must follow any change of the drawn core.
+
+Input negative resistance at fast, cold corners
+-----------------------------------------------
+With 3 um neutralising capacitors (about 14 fF) in stage 1, the input showed ``|Sdd11|`` just over 1
+at 23 to 24 GHz at ff, -40 C and trim codes 13 to 15, and mu fell to -1.68. Cgd of each CS device
+carries the boosted cascode's source impedance back to the gate. 4.75 um capacitors closed it
+on the schematic, with a window from about 4.5 to 5 um. On the extraction the window closed:
+5.25 um left the instability at ff, -40 C and 5.75 um over-neutralised stage 1, which then rang
+near 37 GHz at ss, 125 C (mu -4.5). 5.6 um capacitors with the stage-1 gate bias resistors cut
+from 3 kohm to 1 kohm pass at tt, ss, 125 C and ff, -40 C.
+
+Noise figure with a light stage-1 gain
+--------------------------------------
+The first resize (80 um stages at 2.2 mA, stage-1 load shunt 600 ohm) gave 8.8 dB at tt in a
+scratch netlist: the source was only 14% of the output noise, the stage-1 CS devices 23%, the
+stage-1 cascodes 18% and the stage-2 cascodes 17%. Raising the stage-1 shunt to 3 kohm, so that
+stage 1 carries more of the gain, gave 8.0 dB. Narrower CS devices at a higher density gave
+7.1 dB but left no headroom at ss, 125 C, trim 15.
+
+Stage 2 near unity gain
+-----------------------
+With the dumps sized for 17 dB of range, the share testbench found that they cost 5.5 dB of
+stage 2, and with a 250 ohm load shunt stage 2 gave about 0 dB. The load shunt was raised to
+300 ohm. The dumps' cost stays over the budget, because an off dump loads the CS drain with
+about 0.6 fF per um, more than the boosted cascode can recover.
+
+Gain far more sensitive to current than budgeted
+------------------------------------------------
+The boosted stages are regenerative: their gain moves about 2.2 dB per dB of stage current on
+the schematic and more on the extraction, against about 1.5 dB for two plain cascodes. Every
+spread is amplified with it. The reference holds the CS gm only to 1/R, and R spreads by 10%
+(rppd) to 25% (rhigh) between the bcs and wcs corners, so the held gain at code 6 spread from
+7.4 dB (ss) to 21.2 dB (ff) on the extraction at 27 C, beyond the 8 to 11 dB that 15 trim steps
+span, and the steps at low codes reached 0.9 dB. Three attempts on the reference are recorded
+with the gain_trimmed row in signoff/pending.
+
+Mismatch of the bias chain
+--------------------------
+Twelve mismatch samples at tt gave a stage-1 CS current spread of 11.4% (sigma) at trim 6: 7.6%
+in iref and 5.9% in the replica ratio. Four times the area in the reference's core devices cut
+it to 9.8%. A replica of four fingers did not help. The tester's S21 at code 6 then spreads
+over about 10 dB, and one sample in twelve was refused by the trim procedure.

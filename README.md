@@ -15,12 +15,12 @@ inp, inn -->| vga_stage1     |----->| vga_stage2            |--> outp, outn
   (AC)      | CS + boosted   |      | CS + boosted cascode  |    (50 fF per side)
             | cascode        |      | + 3 dump cascodes     |<-- gain1..gain3
             +-------^--------+      +-----------^-----------+
-                    | vbias, vcas               | vbias, vcas, vdump
+                    | vbias1, vcas1             | vbias2, vcas2
             +-------+---------------------------+-----------+
-            | vga_mirror (master replica, cascode bias, pd) |
-            +-------^------------------^--------------------+
-                    | iref + itrim     | icas (vcas)
-            +-------+--------+   +-----+---------+
+            | vga_mirror (replicas, cascode-gate lines, pd) |
+            +-------^---------------------------------------+
+                    | iref + itrim
+            +-------+--------+   +---------------+
  pd ------->| vga_bias       |-->| vga_trim      |<-- trim0..trim3
             | constant gm    |vbp| binary DAC    |
             +----------------+   +---------------+
@@ -28,47 +28,64 @@ inp, inn -->| vga_stage1     |----->| vga_stage2            |--> outp, outn
 
 The circuit is hand-written SPICE in cells/, one block a file. The coils, their damping
 resistors, the coupling and decoupling capacitors and the bias resistors sit in the top cell
-cells/vga24.sp around the core (cells/vga_core.sp: both stages and the mirror). The core is
-not drawn yet, so every figure below is from the schematic.
+cells/vga24.sp around the core (cells/vga_core.sp: both stages and the mirror), which is drawn
+by one gdstk script (layout/vga_core.py) and simulated from its extraction.
 
 ## Results
 
-| Figure | tt value | Row | Limit | Run |
-|---|---|---|---|---|
-| mu_min | 1.146 | stability | at least 1 | signoff run, schematic |
-| growth | 0.091 (27 C) | kick_growth | at most 0.3 | signoff run, schematic |
-| decay | 1.001 (27 C) | kick_decay | at most 1 | signoff run, schematic, open |
-| gain_db | 14.42 | gain_trimmed | 12 to 16 dB | signoff run, schematic |
-| gain_untrimmed_db | 16.74 | gain_untrimmed | printed | signoff run, schematic |
-| range_db | 18.76 | gain_range | at least 15 dB | signoff run, schematic |
-| nf_db | 7.27 | noise_figure | at most 8 dB | signoff run, schematic |
-| settle_ns | 144.4 | wake_up | at most 200 ns | signoff run, schematic |
-| gain_db (wake) | 14.18 | function_tt | 12 to 16 dB | signoff run, schematic |
-| idd_ma | 22.96 | supply_current | at most 20 mA | signoff run, schematic, open |
-| ipd_ua | 0.325 (125 C) | power_down_current | at most 5 uA | signoff run, schematic |
-| iref_ratio | 1.000 to 1.0001 | startup | 0.9 to 1.1 | signoff run, schematic |
+| Figure | tt | Worst corner | Row | Limit | State |
+|---|---|---|---|---|---|
+| mu_min | 1.065 | 1.049 (ss_cold, ff_cold) | stability | at least 1 | met |
+| mu_cm_min | 1.086 | 1.069 (ss, -40 C) | stability_common_mode | at least 1 | met |
+| headroom_mv | 286.9 | 137.1 (ss, 125 C) | headroom | at least 80 mV | met |
+| growth | 0.066 | 0.226 (ff_cold, -40 C) | kick_growth | at most 0.3 | met where run; ss, 125 C timed out |
+| decay | 0.050 | 0.079 (ss, 27 C) | kick_decay | at most 0.5 | met where run; ss, 125 C timed out |
+| gain_db (trimmed) | 13.45 | 10.82 (ss_hot, 125 C); ff parts refused by the trim | gain_trimmed | 12 to 16 dB | open |
+| gain_db (trimmed, 1.08 and 1.32 V) | 11.40, 14.87 | 11.40 (tt, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | open |
+| gain_db (trimmed, 12 samples) | 11.79 to 17.69 | | gain_trimmed_mismatch | 12 to 16 dB | open |
+| gain_untrimmed_db | 15.07 | 4.83 (ss, -40 C) to 17.23 (tt, -40 C) | gain_untrimmed | printed | |
+| range_db | 23.28 | 21.46 (tt, 125 C) | gain_range | at least 15 dB | met where trimmed |
+| nf_db | 12.06 | 14.20 (ss_hot) | noise_figure | at most 8 dB | open |
+| settle_ns | 94.6 | ss corners refused by the testbench's own check | wake_up | at most 200 ns | open |
+| gain_db (wake) | 12.78 | as above | function_tt, function | 12 to 16 dB | function_tt met, function open |
+| idd_ma | 10.10 | 11.51 (ff_cold) | supply_current | at most 20 mA | met |
+| ipd_ua | 0.326 (125 C) | 1.239 (ff_cold, 125 C) | power_down_current | at most 5 uA | met |
+| iref_ratio | 1.000 | not run since the fix | startup | 0.9 to 1.1 | met at tt in a run of that bench alone |
 
-Every value is from `signoff run signoff/vga24.toml` on 2026-12-22, on the schematic with
-estimated wire loads, at tt (1.2 V, 27 C unless a temperature is given). The worst values over
-all corners, and the rows still open, are in signoff/pending. The model rows (model_gain,
-model_p1db) have no value yet because the model is not built.
+Every value is from `signoff run signoff/vga24.toml` on 2026-12-22 with the core extracted from
+its layout (build/vga_core.gds, capacitance only) and the rest of the macro from its schematic.
+tt is 1.2 V and 27 C unless a temperature or supply is given. That run failed the startup
+bench, which then still named the mirror as a cell of its own; the bench now includes the
+mirror's schematic, and the startup figures above are from `signoff sim` of that bench alone.
+The rows still open, with their best figures and attempts, are in signoff/pending, which CI
+prints. The model rows (model_gain, model_p1db) have no value because the model is not built.
+
+The drawn core (doc/vga_core.png) is 154.4 um by 42.8 um. `signoff run signoff/vga_core.toml`
+judges its DRC, LVS, extraction and the core_stability row.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | rebuilds the trim table from source and compares it with the committed one, compiles the Python and validates the sign-off configuration |
+| `make` | draws and extracts the core, rebuilds the trim table from it and compares it with the committed one, compiles the Python and validates the sign-off configuration |
+| `make layout` | draws the core into build/vga_core.gds (never committed) |
+| `make picture` | redraws doc/vga_core.png |
+| `make bias` | the bias block testbench over process, temperature and supply |
+| `make share` | the stage-2 share testbench (dumps present and removed, 24 GHz) |
+| `make crossings` | each block's shortest testbench at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make sim` | runs the trim, stab and idle testbenches of the whole macro at tt and prints their figures |
-| `make test` | what CI runs: `make`, the unit tests, then `signoff run signoff/vga24.toml` |
+| `make test` | what CI runs: `make`, the unit tests, then `signoff run` on signoff/vga24.toml and signoff/vga_core.toml |
 | `make tables` | regenerates the gm/ID tables (data/gmid) into build/gmid |
 | `make trim-table` | regenerates data/trim_table.csv |
 
 ## Tools
 
 - `signoff`, the project's sign-off. It runs the testbenches at the corners of the locked limits
-  (signoff/vga24.limits.toml, a copy of the shared lock) and holds each figure to them. Its last
-  line is the verdict, and only SIGNOFF PASS is signed off. Open items are listed in
-  signoff/pending, which CI prints.
+  (signoff/vga24.limits.toml and signoff/vga_core.limits.toml, copies of the shared lock), holds
+  each figure to them, and for the drawn core runs DRC, LVS and extraction. Its last line is
+  the verdict, and only SIGNOFF PASS is signed off. Open items are listed in signoff/pending,
+  which CI prints.
+- gdstk and KLayout (the PDK's DRC), Magic and Netgen (extraction and LVS), through signoff.
 - ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.11 with the packages of requirements.txt.
 
@@ -77,5 +94,5 @@ of their analog blocks. There is therefore no SystemVerilog, no OpenROAD flow an
 
 ## Documents
 
-doc/datasheet.rst (pins, operation and figures), doc/design_review.rst, doc/failures.rst,
-doc/coil.rst and doc/bias.rst.
+doc/datasheet.rst (pins, operation, figures and known limits), doc/design_review.rst,
+doc/failures.rst, doc/coil.rst, doc/bias.rst and doc/crossings.rst.
