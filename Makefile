@@ -9,6 +9,7 @@ all: check-tables
 
 # drawn core, never committed
 layout:
+	mkdir -p build
 	$(PYTHON) layout/vga_core.py --gds build/vga_core.gds
 
 # the extracted core that the trim table and the crossings simulate, as sign-off does
