@@ -13,7 +13,7 @@ blend gave both ends of that curve.
 A cascode on the K-side devices, biased by a small branch of three PMOS units into a resistor
 and a diode, keeps their drain from following vdd. A current from vdd into R, cut in
 power-down, cancels the remaining rise of the 0.5 um PMOS output units with vdd, so iref moves
-by about 1% between 1.08 and 1.32 V. The core devices and resistors run four times the current
+by at most 1.5% between 1.08 and 1.32 V. The core devices and resistors run four times the current
 that they need, in four times the area, to cut the mismatch spread of iref.
 
 iref is 30 PMOS units of 2 um by 0.5 um on vbp, into the replica fingers of vga_mirror. The trim

@@ -160,17 +160,17 @@ extracted core; an open row is on the pending list with its best figure and its 
      - serious
      - Each stage's gate coils return to their own line, an inverter of pd (PMOS to vdd, NMOS to vss) with 1 pF beside it. Stage 2's signal cascode is as wide as its CS device, since at code 000 it carries all of the current.
      - project row headroom (at least 80 mV, trim 0 and 15, every gain code, -40, 27 and 125 C)
-     - met, least 135 mV at ss, 125 C on the schematic
+     - met, least 137 mV at ss, 125 C
    * - V2
      - An L = 1 um reference held its own gm, not the CS gm, so the held gain fell 2.1 dB at -40 C.
      - serious
      - The reference pair has the CS length and its diode runs at the CS density, and R is about a quarter rhigh, so the CS gm follows 1/R and rises 7% at 125 C against the coils' metal (block testbench ``make bias``).
      - gain_trimmed at -40, 27 and 125 C, bias block testbench
-     - built; the held gain is within 1.6 dB of its 27 C value at tt, open at the process corners (see P5)
+     - built; at tt the held gain moves +1.9 and -1.3 dB from 27 C to -40 and 125 C, open at the process corners (see P5)
    * - V3
      - 420 um of off dumps per side cost 4 dB of stage 2.
      - serious
-     - 4, 10 and 28 units of 10 um (6.6 signal-cascode widths), gates switched between vcas2 and vss. ``make share`` on the schematic at tt, trim 6 (2026-12-22): 17.3 dB of range, and the dumps cost 5.5 dB against a stage 2 with them deleted, more than the 3 dB budget.
+     - 4, 10 and 28 units of 10 um (6.6 signal-cascode widths), gates switched between vcas2 and vss. ``make share`` on the schematic core at tt, trim 6 (2026-12-22, with the load coils set for the extraction, so both stages are detuned): 17.6 dB of range, and the dumps cost 6.2 dB against a stage 2 with them deleted, about twice the 3 dB budget.
      - gain_range, stage-2 share testbench
      - range met at every corner; the cost is over budget
    * - V4
@@ -246,7 +246,7 @@ Review of the revised plan
      - serious
      - Range set for about 16.5 dB with 6.6 widths, cost carried by stage 2, set on the share testbench.
      - share testbench, gain_range
-     - range met; cost 5.5 dB, see V3
+     - range met; cost over budget, see V3
    * - P2
      - The supply budget was wrong by construction at trim 15.
      - serious
@@ -262,7 +262,7 @@ Review of the revised plan
    * - P4
      - A reference pair at the CS length moves the held gain 1.2 to 1.5 dB over the supply range.
      - serious
-     - A cascode on the reference's K-side devices and a supply compensation current hold iref within 1% from 1.08 to 1.32 V. The stages themselves still move the gain by about 1.5 dB, because the CS drains follow vdd while the replica's drain does not.
+     - A cascode on the reference's K-side devices and a supply compensation current hold iref within 1.5% from 1.08 to 1.32 V. The stages themselves still move the gain by about 1.5 dB, because the CS drains follow vdd while the replica's drain does not.
      - project row gain_trimmed_supply
      - open
    * - P5

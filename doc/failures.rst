@@ -100,7 +100,7 @@ stage 1 carries more of the gain, gave 8.0 dB. Narrower CS devices at a higher d
 Stage 2 near unity gain
 -----------------------
 With the dumps sized for 17 dB of range, the share testbench found that they cost 5.5 dB of
-stage 2, and with a 250 ohm load shunt stage 2 gave about 0 dB. The load shunt was raised to
+stage 2 (schematic, before the load coils were set for the extraction), and with a 250 ohm load shunt stage 2 gave about 0 dB. The load shunt was raised to
 300 ohm. The dumps' cost stays over the budget, because an off dump loads the CS drain with
 about 0.6 fF per um, more than the boosted cascode can recover.
 
