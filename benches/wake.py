@@ -22,7 +22,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    minutes = float(os.environ.get("WAKE_MINUTES", "40"))
+    minutes = float(os.environ.get("WAKE_MINUTES", "55"))
     stop_ns = float(os.environ.get("WAKE_STOP_NS", RELEASE_NS + WINDOW_NS))
 
     reference = sweep.parse(spice.run(sweep.deck(header, netlist, temp, vdd, trims=[]), folder, name="reference"))
@@ -34,8 +34,10 @@ def main():
     lines.append(f"alterparam vdd = {vdd}")
     lines += ["alterparam asleep = 1", f"alterparam release = {RELEASE_NS}n"]
     lines += sweep.settings(code, [0, 0, 0], 0, temp)
-    # gear integration damps the tanks numerically (1 dB of envelope at 2 ps steps), the trapezoidal rule does not
-    lines += ["option method=trap", "save inp inn outp outn", f"tran 2p {stop_ns}n 0 2p",
+    # gear integration damps the tanks numerically (1 dB of envelope at 2 ps steps). the trapezoidal
+    # rule does not, but it tunes them about 0.4% low at 1.5 ps steps, which reads the narrow
+    # response near 0.3 dB under AC (0.5 dB at 2 ps)
+    lines += ["option method=trap", "save inp inn outp outn", f"tran 1.5p {stop_ns}n 0 1.5p",
               "let vin = v(inp) - v(inn)", "let vout = v(outp) - v(outn)", "wrdata wake.dat vin vout",
               "alterparam asleep = 0"]
     lines += sweep.settings(code, [0, 0, 0], 0, temp)

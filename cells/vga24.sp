@@ -25,12 +25,13 @@ xrg2n vbias2 in2n vss rppd w=0.5u l=19u b=0
 
 * stage 1 load tanks
 * 0.22 nH with the stage-2 input and the drawn wiring centres the tank at 24 GHz, which
-* is narrow, so the value follows the extraction. the 3 kohm shunt is
-* light because stage-1 gain keeps the stage-2 cascodes out of the noise figure
+* is narrow, so the value follows the extraction. the 600 ohm rsil shunt (+3100 ppm/K,
+* 14% process spread) rises when hot and on wcs parts, where the coils' metal and the
+* reference take gain away, so the held gain moves under 1 dB from -40 to 125 C
 xlload1p vdd out1p vss coil l=222p
 xlload1n vdd out1n vss coil l=222p
-xrload1p vdd out1p vss rppd w=0.5u l=5.6u b=0
-xrload1n vdd out1n vss rppd w=0.5u l=5.6u b=0
+xrload1p vdd out1p vss rsil w=0.5u l=43u b=0
+xrload1n vdd out1n vss rsil w=0.5u l=43u b=0
 
 * stage 1 gate coils
 * 0.15 nH with a 300 ohm shunt per side. a larger coil makes the input port
@@ -45,11 +46,12 @@ xcvcas1 vcas1 vss cap_cmim w=26u l=26u
 xc12p out1p in2p cap_cmim w=20u l=20u
 xc12n out1n in2n cap_cmim w=20u l=20u
 
-* stage 2 load tanks, 50 fF of mixer input outside, 300 ohm shunt, centred on the extraction
+* stage 2 load tanks, 50 fF of mixer input outside, 200 ohm rsil shunt for the same reason,
+* centred on the extraction
 xlload2p vdd outp vss coil l=293p
 xlload2n vdd outn vss coil l=293p
-xrload2p vdd outp vss rppd w=2u l=2.05u b=0
-xrload2n vdd outn vss rppd w=2u l=2.05u b=0
+xrload2p vdd outp vss rsil w=0.5u l=14u b=0
+xrload2n vdd outn vss rsil w=0.5u l=14u b=0
 
 * stage 2 gate coils
 * 0.25 nH with a 110 ohm shunt. a lighter shunt leaves the output port with

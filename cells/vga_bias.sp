@@ -6,34 +6,35 @@ xpdinvn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * constant-gm core
 * the pair has the CS devices' length and xn1 runs at their density (about 29 uA/um),
-* so the CS gm follows 1/R. a long-channel pair with rsil in R was tried and rejected,
-* because no blend gave both ends of the gm curve over temperature. rhigh is about
-* a quarter of R, so that gm rises about 7% from 27 to 125 C against the coils' metal.
+* so the CS gm follows 1/R. R is all rppd, the resistor with the least process spread
+* (10%), because the stage current goes as 1/R^2 and the gain as about the cube of
+* the current. the load tanks' rsil shunts take the temperature slope instead.
 * the core runs four times the current that it needs, in four times the area, to cut the
-* mismatch spread of iref (11.4% to 9.8% of stage current over 12 samples)
+* mismatch spread of iref
 xp1 n1 vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=36
 xp2 vbp vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=36
 xn1 n1 n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=4
 xn2 x2 n1 nr vss sg13_lv_nmos w=32u l=0.13u ng=32
-xrh nr nm vss rhigh w=8u l=1.31u b=0
-xrp nm vss vss rppd w=4u l=9.7u b=0
+xr nr vss vss rppd w=4u l=12.5u b=0
 
 * cascode bias
 * without xcas the drain of xn2 follows vdd and moves iref about 3.5% per 0.1 V.
 * nc sits one VGS (xnd, near the xn1 density) plus a drop that tracks the drop across R
 xcas vbp nc x2 vss sg13_lv_nmos w=80u l=0.5u ng=16
 xp3 nc vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12
-xrbh nc nb vss rhigh w=8u l=1.55u b=0
-xrbp nb nd vss rppd w=4u l=11.5u b=0
+xrb nc nd vss rppd w=4u l=16.4u b=0
 xnd nd nd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * supply compensation
 * the 0.5 um PMOS units, short for a fast wake, still raise iref about 3.5% per 0.1 V.
-* a current from vdd into R, cut in power-down, takes that back at every corner
+* a current from vdd into R, cut in power-down, takes that back and more, so that iref
+* falls as vdd rises. the CS drains follow vdd and their gm rises with it, while the
+* replica's drain does not
 xswc vc pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrc vc nr vss rhigh w=2u l=45u b=0
+xrc vc nr vss rhigh w=2u l=30u b=0
 
 * output
+* 44 units at code 0, so a trim unit is 1.7 to 2.3% of iref and a step stays near 0.6 dB
 xpo0 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo1 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo2 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
@@ -64,6 +65,20 @@ xpo26 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo27 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo28 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo29 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo30 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo31 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo32 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo33 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo34 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo35 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo36 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo37 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo38 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo39 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo40 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo41 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo42 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpo43 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 
 * start-up
 * st is pulled up and held low by the sense device once xn1 carries current.

@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TABLE = Path(__file__).resolve().parent / "cases" / "trim_table.csv"
 
 # the case table: S21 at code 6 is 7.8 (ss), 10.0 (tt) and 12.1 dB (ff), every curve linear in
-# code; against 27 C the tt gain moves +0.4 and -1.0 dB at -40 and 125 C, ss +0.2 and -1.4, ff +/-0.6
+# code; against 27 C the tt gain moves +0.4 and -1.0 dB at -40 and 125 C, ss +0.2 and -1.4, ff +/-0.6,
+# and every part -0.3 and +0.3 dB at 1.08 and 1.32 V, inside each temperature window
 S21_SS, S21_TT, S21_FF = 7.8, 10.0, 12.1
 
 
@@ -56,6 +57,17 @@ def test_drift_moves_the_slow_part_up(table):
     # 0.6 dB under the 27 C gain, so code 11 (14.5 dB at 27 C, centred at 13.9 dB) is chosen
     assert np.argmin(np.abs(trim.predicted_gain(S21_SS, table) - trim.TARGET_DB)) == 10
     assert trim.choose(S21_SS, table) == 11
+
+
+def test_supply_drift_moves_the_part_up(tmp_path):
+    # 1.5 dB lost at 1.08 V widens the tt window to -1.5 to +0.4 dB, centred 0.55 dB under the
+    # 27 C gain, so code 8 (14.7 dB at 27 C, centred at 14.15 dB) is chosen over code 7
+    def low_supply(header, rows):
+        for row in rows:
+            row[header.index("gain_tt_1v08")] = f"{float(row[header.index('gain_tt_27')]) - 1.5:.3f}"
+        return header, rows
+
+    assert trim.choose(S21_TT, trim.load_table(rewrite(tmp_path, low_supply))) == 8
 
 
 def test_symmetric_drift_keeps_the_fast_part(table):
@@ -114,8 +126,8 @@ def test_tie_takes_the_lower_code(tmp_path):
     def flat(header, rows):
         for row in rows:
             code = int(row[0])
-            for temp in ("m40", "27", "125"):
-                row[header.index(f"gain_tt_{temp}")] = f"{13.75 + 0.5 * (code - 6):.3f}"
+            for drift in ("m40", "27", "125", "1v08", "1v32"):
+                row[header.index(f"gain_tt_{drift}")] = f"{13.75 + 0.5 * (code - 6):.3f}"
         return header, rows
 
     table = trim.load_table(rewrite(tmp_path, flat))
@@ -134,9 +146,9 @@ def test_column_order_does_not_matter(tmp_path, table):
 def test_parts_are_ordered_by_their_s21(tmp_path, table):
     def swap(header, rows):
         names = {"s21_ss": "s21_ff", "s21_ff": "s21_ss"}
-        for temp in ("m40", "27", "125"):
-            names[f"gain_ss_{temp}"] = f"gain_ff_{temp}"
-            names[f"gain_ff_{temp}"] = f"gain_ss_{temp}"
+        for drift in ("m40", "27", "125", "1v08", "1v32"):
+            names[f"gain_ss_{drift}"] = f"gain_ff_{drift}"
+            names[f"gain_ff_{drift}"] = f"gain_ss_{drift}"
         return [names.get(name, name) for name in header], rows
 
     swapped = trim.load_table(rewrite(tmp_path, swap))
@@ -165,6 +177,7 @@ def set_entry(code, name, text):
 
 @pytest.mark.parametrize("transform", [
     drop_column("gain_ff_125"),
+    drop_column("gain_ss_1v32"),
     drop_column("s21_tt"),
     drop_column("code"),
     lambda header, rows: (header, rows[:-1]),
@@ -201,7 +214,8 @@ def test_cli():
     done = run_cli(S21_TT, "--table", TABLE)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == ["code = 7", "predicted_gain_m40_db = 14.5500",
-                                        "predicted_gain_27_db = 14.1500", "predicted_gain_125_db = 13.1500"]
+                                        "predicted_gain_27_db = 14.1500", "predicted_gain_125_db = 13.1500",
+                                        "predicted_gain_1v08_db = 13.8500", "predicted_gain_1v32_db = 14.4500"]
 
 
 @pytest.mark.parametrize("measured", ["1.0", "14.0", "nan", "inf"])

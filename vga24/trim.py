@@ -14,6 +14,9 @@ TABLE = ROOT / "data" / "trim_table.csv"
 
 PARTS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 125)
+# the held gain at 27 C with vdd at the ends of its range
+SUPPLIES = {"1v08": 1.08, "1v32": 1.32}
+DRIFTS = TEMPERATURES + tuple(SUPPLIES)
 CODES = tuple(range(16))
 REFERENCE_CODE = 6
 TARGET_DB = 14.0
@@ -36,13 +39,18 @@ def temperature_name(temp):
     return f"m{-temp}" if temp < 0 else str(temp)
 
 
+def drift_name(drift):
+    return drift if drift in SUPPLIES else temperature_name(drift)
+
+
 def columns():
     return (["code"] + [f"s21_{part}" for part in PARTS]
-            + [f"gain_{part}_{temperature_name(temp)}" for part in PARTS for temp in TEMPERATURES])
+            + [f"gain_{part}_{drift_name(drift)}" for part in PARTS for drift in DRIFTS])
 
 
 def load_table(path=TABLE):
-    """Read the trim table: code, s21_PART and gain_PART_TEMP for every part and temperature, codes 0 to 15."""
+    """Read the trim table: code, s21_PART, gain_PART_TEMP for every part and temperature at 1.2 V
+    and gain_PART_1v08, gain_PART_1v32 at 27 C, codes 0 to 15."""
     path = Path(path)
     lines = path.read_text().splitlines()
     notes = [line for line in lines if line.lstrip().startswith("#")]
@@ -77,8 +85,8 @@ def load_table(path=TABLE):
 
     table = Table(source=notes[0].lstrip("# ").strip() if notes else "",
                   s21={part: np.array(values[f"s21_{part}"]) for part in PARTS},
-                  gain={(part, temp): np.array(values[f"gain_{part}_{temperature_name(temp)}"])
-                        for part in PARTS for temp in TEMPERATURES})
+                  gain={(part, drift): np.array(values[f"gain_{part}_{drift_name(drift)}"])
+                        for part in PARTS for drift in DRIFTS})
     references = sorted(table.s21[part][REFERENCE_CODE] for part in PARTS)
     if any(upper - lower <= 0 for lower, upper in zip(references, references[1:])):
         raise ValueError(f"{path}: two parts share one S21 at code {REFERENCE_CODE}")
@@ -86,8 +94,8 @@ def load_table(path=TABLE):
 
 
 def predicted_gains(measured_s21_db, table):
-    """{temperature: pin gain in dB at every code}, interpolated between the two nearest parts
-    by S21 at the reference code, extrapolated from the outermost pair beyond the ends."""
+    """{temperature or supply: pin gain in dB at every code}, interpolated between the two nearest
+    parts by S21 at the reference code, extrapolated from the outermost pair beyond the ends."""
     if not math.isfinite(measured_s21_db):
         raise TrimRefused(f"measured S21 {measured_s21_db} is not finite")
     ordered = sorted(PARTS, key=lambda part: table.s21[part][REFERENCE_CODE])
@@ -96,8 +104,8 @@ def predicted_gains(measured_s21_db, table):
     x_lower = table.s21[lower][REFERENCE_CODE]
     x_upper = table.s21[upper][REFERENCE_CODE]
     weight = (measured_s21_db - x_lower) / (x_upper - x_lower)
-    return {temp: table.gain[(lower, temp)] + weight * (table.gain[(upper, temp)] - table.gain[(lower, temp)])
-            for temp in TEMPERATURES}
+    return {drift: table.gain[(lower, drift)] + weight * (table.gain[(upper, drift)] - table.gain[(lower, drift)])
+            for drift in DRIFTS}
 
 
 def predicted_gain(measured_s21_db, table):
@@ -106,11 +114,12 @@ def predicted_gain(measured_s21_db, table):
 
 
 def choose(measured_s21_db, table):
-    """Trim code whose predicted gain, from -40 to 125 C, is centred nearest the target.
+    """Trim code whose predicted gain, from -40 to 125 C at 1.2 V and from 1.08 to 1.32 V at
+    27 C, is centred nearest the target.
 
     Only codes whose 27 C gain lies in the acceptance window count; the lower code wins a tie."""
     gains = predicted_gains(measured_s21_db, table)
-    spread = np.array([gains[temp] for temp in TEMPERATURES])
+    spread = np.array([gains[drift] for drift in DRIFTS])
     centre = (spread.min(axis=0) + spread.max(axis=0)) / 2
     accepted = (gains[27] >= ACCEPT_DB[0]) & (gains[27] <= ACCEPT_DB[1])
     if not accepted.any():
@@ -140,8 +149,8 @@ def main(argv=None):
         return 2
     gains = predicted_gains(args.measured, table)
     print(f"code = {code}")
-    for temp in TEMPERATURES:
-        print(f"predicted_gain_{temperature_name(temp)}_db = {gains[temp][code]:.4f}")
+    for drift in DRIFTS:
+        print(f"predicted_gain_{drift_name(drift)}_db = {gains[drift][code]:.4f}")
     return 0
 
 
