@@ -22,7 +22,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    minutes = float(os.environ.get("WAKE_MINUTES", "55"))
+    minutes = float(os.environ.get("WAKE_MINUTES", "70"))
     stop_ns = float(os.environ.get("WAKE_STOP_NS", RELEASE_NS + WINDOW_NS))
 
     reference = sweep.parse(spice.run(sweep.deck(header, netlist, temp, vdd, trims=[]), folder, name="reference"))
@@ -35,9 +35,9 @@ def main():
     lines += ["alterparam asleep = 1", f"alterparam release = {RELEASE_NS}n"]
     lines += sweep.settings(code, [0, 0, 0], 0, temp)
     # gear integration damps the tanks numerically (1 dB of envelope at 2 ps steps). the trapezoidal
-    # rule does not, but it tunes them about 0.4% low at 1.5 ps steps, which reads the narrow
-    # response near 0.3 dB under AC (0.5 dB at 2 ps)
-    lines += ["option method=trap", "save inp inn outp outn", f"tran 1.5p {stop_ns}n 0 1.5p",
+    # rule does not, but it tunes them low by about (w h)^2 / 12, which read the narrow response
+    # 0.5 dB under AC at ss, 125 C with 1.5 ps steps; 1.25 ps steps cut that by a third
+    lines += ["option method=trap", "save inp inn outp outn", f"tran 1.25p {stop_ns}n 0 1.25p",
               "let vin = v(inp) - v(inn)", "let vout = v(outp) - v(outn)", "wrdata wake.dat vin vout",
               "alterparam asleep = 0"]
     lines += sweep.settings(code, [0, 0, 0], 0, temp)

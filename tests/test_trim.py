@@ -16,7 +16,7 @@ TABLE = Path(__file__).resolve().parent / "cases" / "trim_table.csv"
 
 # the case table: S21 at code 6 is 7.8 (ss), 10.0 (tt) and 12.1 dB (ff), every curve linear in
 # code; against 27 C the tt gain moves +0.4 and -1.0 dB at -40 and 125 C, ss +0.2 and -1.4, ff +/-0.6,
-# and every part -0.3 and +0.3 dB at 1.08 and 1.32 V, inside each temperature window
+# and every part -0.3 and +0.3 dB at 1.08 and 1.32 V, added to the temperature step
 S21_SS, S21_TT, S21_FF = 7.8, 10.0, 12.1
 
 
@@ -60,11 +60,15 @@ def test_drift_moves_the_slow_part_up(table):
 
 
 def test_supply_drift_moves_the_part_up(tmp_path):
-    # 1.5 dB lost at 1.08 V widens the tt window to -1.5 to +0.4 dB, centred 0.55 dB under the
-    # 27 C gain, so code 8 (14.7 dB at 27 C, centred at 14.15 dB) is chosen over code 7
+    # 1.5 dB lost at 1.08 V at every temperature widens the tt window to -2.5 to +0.7 dB, centred
+    # 0.9 dB under the 27 C gain, so code 8 (14.7 dB at 27 C, centred at 13.8 dB) is chosen over
+    # code 7 (centred at 13.25 dB)
     def low_supply(header, rows):
         for row in rows:
-            row[header.index("gain_tt_1v08")] = f"{float(row[header.index('gain_tt_27')]) - 1.5:.3f}"
+            for temp in trim.TEMPERATURES:
+                name = "1v08" if temp == 27 else f"{trim.temperature_name(temp)}_1v08"
+                held = float(row[header.index(f"gain_tt_{trim.temperature_name(temp)}")])
+                row[header.index(f"gain_tt_{name}")] = f"{held - 1.5:.3f}"
         return header, rows
 
     assert trim.choose(S21_TT, trim.load_table(rewrite(tmp_path, low_supply))) == 8
@@ -126,7 +130,7 @@ def test_tie_takes_the_lower_code(tmp_path):
     def flat(header, rows):
         for row in rows:
             code = int(row[0])
-            for drift in ("m40", "27", "125", "1v08", "1v32"):
+            for drift in map(trim.drift_name, trim.DRIFTS):
                 row[header.index(f"gain_tt_{drift}")] = f"{13.75 + 0.5 * (code - 6):.3f}"
         return header, rows
 
@@ -146,7 +150,7 @@ def test_column_order_does_not_matter(tmp_path, table):
 def test_parts_are_ordered_by_their_s21(tmp_path, table):
     def swap(header, rows):
         names = {"s21_ss": "s21_ff", "s21_ff": "s21_ss"}
-        for drift in ("m40", "27", "125", "1v08", "1v32"):
+        for drift in map(trim.drift_name, trim.DRIFTS):
             names[f"gain_ss_{drift}"] = f"gain_ff_{drift}"
             names[f"gain_ff_{drift}"] = f"gain_ss_{drift}"
         return [names.get(name, name) for name in header], rows
@@ -215,7 +219,9 @@ def test_cli():
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines() == ["code = 7", "predicted_gain_m40_db = 14.5500",
                                         "predicted_gain_27_db = 14.1500", "predicted_gain_125_db = 13.1500",
-                                        "predicted_gain_1v08_db = 13.8500", "predicted_gain_1v32_db = 14.4500"]
+                                        "predicted_gain_m40_1v08_db = 14.2500", "predicted_gain_1v08_db = 13.8500",
+                                        "predicted_gain_125_1v08_db = 12.8500", "predicted_gain_m40_1v32_db = 14.8500",
+                                        "predicted_gain_1v32_db = 14.4500", "predicted_gain_125_1v32_db = 13.4500"]
 
 
 @pytest.mark.parametrize("measured", ["1.0", "14.0", "nan", "inf"])

@@ -14,8 +14,15 @@ TABLE = ROOT / "data" / "trim_table.csv"
 
 PARTS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 125)
-# the held gain at 27 C with vdd at the ends of its range
-SUPPLIES = {"1v08": 1.08, "1v32": 1.32}
+
+
+def temperature_name(temp):
+    return f"m{-temp}" if temp < 0 else str(temp)
+
+
+# the held gain with vdd at the ends of its range, at every temperature: (temperature, vdd)
+SUPPLIES = {f"{temperature_name(temp)}_{name}" if temp != 27 else name: (temp, vdd)
+            for name, vdd in (("1v08", 1.08), ("1v32", 1.32)) for temp in TEMPERATURES}
 DRIFTS = TEMPERATURES + tuple(SUPPLIES)
 CODES = tuple(range(16))
 REFERENCE_CODE = 6
@@ -35,10 +42,6 @@ class Table:
     gain: dict
 
 
-def temperature_name(temp):
-    return f"m{-temp}" if temp < 0 else str(temp)
-
-
 def drift_name(drift):
     return drift if drift in SUPPLIES else temperature_name(drift)
 
@@ -50,7 +53,7 @@ def columns():
 
 def load_table(path=TABLE):
     """Read the trim table: code, s21_PART, gain_PART_TEMP for every part and temperature at 1.2 V
-    and gain_PART_1v08, gain_PART_1v32 at 27 C, codes 0 to 15."""
+    and gain_PART_1v08, gain_PART_m40_1v08 and the like for 1.08 and 1.32 V, codes 0 to 15."""
     path = Path(path)
     lines = path.read_text().splitlines()
     notes = [line for line in lines if line.lstrip().startswith("#")]
@@ -114,8 +117,8 @@ def predicted_gain(measured_s21_db, table):
 
 
 def choose(measured_s21_db, table):
-    """Trim code whose predicted gain, from -40 to 125 C at 1.2 V and from 1.08 to 1.32 V at
-    27 C, is centred nearest the target.
+    """Trim code whose predicted gain, from -40 to 125 C and from 1.08 to 1.32 V, is centred
+    nearest the target.
 
     Only codes whose 27 C gain lies in the acceptance window count; the lower code wins a tie."""
     gains = predicted_gains(measured_s21_db, table)
