@@ -36,7 +36,7 @@ def main():
     lines += sweep.settings(code, [0, 0, 0], 0, temp)
     # gear integration damps the tanks numerically (1 dB of envelope at 2 ps steps). the trapezoidal
     # rule does not, but it tunes them low by about (w h)^2 / 12, which read the narrow response
-    # 0.5 dB under AC at ss, 125 C with 1.5 ps steps; 1.25 ps steps cut that by a third
+    # 0.46 dB under AC at ss, 125 C with 1.5 ps steps and 0.31 dB with 1.25 ps
     lines += ["option method=trap", "save inp inn outp outn", f"tran 1.25p {stop_ns}n 0 1.25p",
               "let vin = v(inp) - v(inn)", "let vout = v(outp) - v(outn)", "wrdata wake.dat vin vout",
               "alterparam asleep = 0"]

@@ -49,11 +49,11 @@ Gain is the differential output voltage over the differential input voltage at t
 100 ohm source and 50 fF per side in place, at 24 GHz. The tester measures the differential S21
 between 100 ohm ports at 27 C, 1.2 V, gain code 000 and trim code 6. The trim procedure
 (``python3 -m vga24.trim S21_DB``) places the part between the tt, ss and ff curves of
-data/trim_table.csv by that value, predicts its gain at every code at -40, 27 and 125 C, and
-returns the code whose predicted range over temperature is centred nearest 14 dB. It refuses a
-value that is not finite or for which no code reaches 12.5 to 15.5 dB at 27 C. The code is then
-held over supply and temperature. ``make trim-table`` generates the table from the extracted
-core.
+data/trim_table.csv by that value, predicts its gain at every code at -40, 27 and 125 C and at
+1.08, 1.2 and 1.32 V, and returns the code whose predicted range over that grid is centred
+nearest 14 dB. It refuses a value that is not finite or for which no code reaches 12.5 to
+15.5 dB at 27 C and 1.2 V. The code is then held over supply and temperature. ``make trim-table``
+generates the table from the extracted core. A trim step moves the gain by at most 0.60 dB.
 
 .. image:: trim_table.png
 
@@ -61,9 +61,9 @@ The plot is drawn by ``python3 -m vga24.plots`` from data/trim_table.csv.
 
 Figures
 -------
-The README's results table gives each figure at tt and at its worst corner, from the sign-off
-run of 2026-12-22 on the extracted core. Rows that are not met are listed in signoff/pending
-with their best figures and the attempts made.
+The README's results table gives each figure at tt and at its worst corner, with the run that
+made it, from runs of 2026-12-23 on the extracted core. Rows that are not met are listed in
+signoff/pending with their best figures and the attempts made.
 
 Power-down and wake-up
 ----------------------
@@ -73,7 +73,8 @@ the replica node is pulled down. The stage currents are set from the replica fin
 CS array, so they follow iref plus the DAC current. After pd falls the reference starts within
 about 25 ns, each stage's gate-bias line charges through its 2 kohm feed, and the output
 envelope settles. The wake testbench trims first, then releases pd with a 100 ps edge while a
--40 dBm tone at 24 GHz is applied. At tt the envelope settled in 94.6 ns.
+-40 dBm tone at 24 GHz is applied. At tt the envelope settled in 84.9 ns, and at ss, 1.08 V,
+-40 C in 105.3 ns (run C of the README).
 
 Layout
 ------
@@ -127,16 +128,18 @@ neutralising capacitors, which moved the right-hand ports by under 1 um.
 
 Known limits
 ------------
-- The boosted stages are regenerative. At code 6 and tt the gain at 22 and 26 GHz is about
-  15 dB under the gain at 24 GHz on the extraction, so the useful band is about 1.5 GHz wide,
-  and the load coils (outside the core) must be re-centred after any change of the drawn core.
-- The gain moves about 2.2 dB per dB of stage current. The process spread of the held gain at
-  code 6 (ss with wcs passives to ff with bcs passives, 27 C) is larger than 15 trim steps span,
-  so ff parts are refused by the trim procedure and ss parts reach 12 dB only at code 15.
-  The steps reach 0.9 dB at low codes.
-- The CS drains follow vdd while the replica's drain does not, so the held gain moves about
-  1.5 dB for 0.12 V of supply.
-- The noise figure on the extraction is 12 dB at tt, over the 8 dB limit.
-- The wake testbench's envelope differs from the AC gain by more than 1 dB at the ss corners,
-  where the transient's trapezoidal rule shifts the narrow tanks, and the testbench then
-  refuses the run.
+- The boosted stages are regenerative. At code 6 and tt the gain at 22 and 26 GHz is 11.3 and
+  12.8 dB under the 15.0 dB at 24 GHz on the extraction, and the band within 3 dB of it is
+  about 1.2 GHz wide (an AC sweep outside sign-off, 2026-12-23, commit c16c55b). The load coils
+  (outside the core) must be re-centred after any change of the drawn core.
+- The gain moves about 3 dB per dB of stage current, so the untrimmed gain at code 6 spans
+  9.4 dB (ss, -40 C) to 16.2 dB (ff, 27 C). Every process corner trims into the window, but
+  three of twelve mismatch samples miss it at -40 C (10.3 to 17.6 dB), where the samples drift
+  far more over temperature than the process parts do.
+- At a held code the gain moves by about -1.0 and +0.3 dB at tt from 1.2 V to 1.08 and 1.32 V,
+  and the least held gain (12.44 dB) is at ss, 1.08 V, 125 C.
+- The noise figure on the extraction is 10.5 dB at tt and 13.6 dB at ss_hot, over the 8 dB limit.
+- The wake testbench's trapezoidal rule reads the narrow response about 0.3 dB under the AC
+  gain at ss, 125 C, so the function figure there (12.13 dB) is slightly pessimistic.
+- At ss transistors with bcs passives, 1.08 V and 125 C, a crossing that no sign-off corner
+  holds, the CS devices lose their headroom (doc/crossings.rst).

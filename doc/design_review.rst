@@ -42,9 +42,9 @@ Findings
    * - R4
      - Coil metal rises 37% at 125 C and the held code loses 1 to 1.7 dB.
      - serious
-     - The reference resistor mixes rppd and rhigh so that gm rises when hot.
+     - The load tanks carry rsil shunts (+3100 ppm/K), which rise when hot and offset the coils' metal. The first drawn core put rhigh in the reference resistor instead, whose process spread the trim could not span (see V2).
      - gain_trimmed at -40, 27 and 125 C on every corner
-     - built, see results
+     - met, see V2
    * - R5
      - RF stacks may leak 3 to 7 uA at ff, 1.32 V, 125 C.
      - serious
@@ -160,13 +160,13 @@ extracted core; an open row is on the pending list with its best figure and its 
      - serious
      - Each stage's gate coils return to their own line, an inverter of pd (PMOS to vdd, NMOS to vss) with 1 pF beside it. Stage 2's signal cascode is as wide as its CS device, since at code 000 it carries all of the current.
      - project row headroom (at least 80 mV, trim 0 and 15, every gain code, -40, 27 and 125 C)
-     - met, least 137 mV at ss, 125 C
+     - met, least 93.8 mV at ss, 125 C
    * - V2
      - An L = 1 um reference held its own gm, not the CS gm, so the held gain fell 2.1 dB at -40 C.
      - serious
-     - The reference pair has the CS length and its diode runs at the CS density, and R is about a quarter rhigh, so the CS gm follows 1/R and rises 7% at 125 C against the coils' metal (block testbench ``make bias``).
+     - The reference pair has the CS length and its diode runs at the CS density, so the CS gm follows 1/R. R is all rppd, and the coils' metal is offset by rsil shunts on the load tanks rather than by rhigh in R, because rhigh's 25% process spread, squared in the stage current, spread the held gain beyond the trim span (block testbench ``make bias``: CS gm within 0.994 to 1.013 of its 27 C value from -40 to 125 C on every part).
      - gain_trimmed at -40, 27 and 125 C, bias block testbench
-     - built; at tt the held gain moves +1.9 and -1.3 dB from 27 C to -40 and 125 C, open at the process corners (see P5)
+     - met: held gain 12.44 to 15.01 dB at -40, 27 and 125 C on every process corner (run B of the README)
    * - V3
      - 420 um of off dumps per side cost 4 dB of stage 2.
      - serious
@@ -194,9 +194,9 @@ extracted core; an open row is on the pending list with its best figure and its 
    * - V7
      - ff parts trimmed to code 1, whose 1.1 dB steps and hot drift gave 16.4 dB at ff with wcs passives, 1.32 V, 125 C.
      - serious
-     - The trim table holds each process curve at -40, 27 and 125 C, and the procedure chooses the code whose predicted drift window is centred nearest 14 dB. The reference is about 32 units at code 0.
+     - The trim table holds each process curve at -40, 27 and 125 C and at 1.08 and 1.32 V, and the procedure chooses the code whose predicted drift window is centred nearest 14 dB. The reference is 44 units at code 0, so no step in the table exceeds 0.60 dB.
      - procedure tests, gain_trimmed rows
-     - built; steps still reach 0.9 dB at low codes on the extraction, open
+     - met on the process corners; the mismatch samples miss at -40 C (gain_trimmed_mismatch, open)
    * - V8
      - Noise figure 10.8 dB at ss_hot.
      - serious
@@ -206,9 +206,9 @@ extracted core; an open row is on the pending list with its best figure and its 
    * - V9
      - 23 mA at tt and 25 mA at ss_hot, trim 15.
      - serious
-     - Stage currents cut to 2.2 mA (stage 1) and 1.7 mA (stage 2) per device at tt, trim 6.
+     - Stage currents of about 3.1 mA (stage 1) and 2.4 mA (stage 2) per device at tt, trim 6, over the plan's 2.4 mA for stage 1, because the rsil-loaded tanks that hold the gain over temperature need the gm.
      - supply_current row
-     - met
+     - met, 13.7 mA at ff_cold (run A of the README)
    * - V10
      - The replica was one 1.15 um finger against 2 um CS fingers.
      - minor
@@ -250,9 +250,9 @@ Review of the revised plan
    * - P2
      - The supply budget was wrong by construction at trim 15.
      - serious
-     - At most 2.4 mA per device at tt, trim 6.
+     - At most 2.4 mA per device at tt, trim 6, which stage 1 now exceeds at about 3.1 mA (see V9).
      - supply_current
-     - met
+     - met, 13.7 mA at ff_cold
    * - P3
      - With cascode gates at vdd a narrow cascode leaves the CS device in triode at ss_hot, trim 15.
      - serious
@@ -262,12 +262,12 @@ Review of the revised plan
    * - P4
      - A reference pair at the CS length moves the held gain 1.2 to 1.5 dB over the supply range.
      - serious
-     - A cascode on the reference's K-side devices and a supply compensation current hold iref within 1.5% from 1.08 to 1.32 V. The stages themselves still move the gain by about 1.5 dB, because the CS drains follow vdd while the replica's drain does not.
+     - A cascode on the reference's K-side devices keeps their drain off vdd, and a supply compensation current into R makes iref fall about 5% from 1.08 to 1.32 V, which holds the CS gm, whose drains follow vdd while the replica's drain does not. The trim table holds the gain at 1.08 and 1.32 V, so the procedure centres the part over supply as well as temperature.
      - project row gain_trimmed_supply
-     - open
+     - met: 13.42 to 15.29 dB at 1.08 and 1.32 V (run B of the README)
    * - P5
      - With iref near 12 LSB the steps near code 0 approach 0.9 dB.
      - serious
-     - iref is about 32 units at code 0. The gain still moves about 2.2 dB per dB of stage current, so steps reach 0.9 dB and the process spread (about 14 dB from ss to ff at code 6 on the extraction) exceeds what 15 steps can span.
+     - iref is 44 units at code 0. The gain moves about 3 dB per dB of stage current, so the spread had to come down first: with R all rppd the held gain at code 6 spans 11.4 dB (ss) to 16.6 dB (ff) at 27 C on the extraction, which 15 steps of at most 0.60 dB span.
      - procedure tests, gain_trimmed
-     - open
+     - met on the process corners; open for the mismatch samples

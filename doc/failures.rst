@@ -106,13 +106,20 @@ about 0.6 fF per um, more than the boosted cascode can recover.
 
 Gain far more sensitive to current than budgeted
 ------------------------------------------------
-The boosted stages are regenerative: their gain moves about 2.2 dB per dB of stage current on
-the schematic and more on the extraction, against about 1.5 dB for two plain cascodes. Every
-spread is amplified with it. The reference holds the CS gm only to 1/R, and R spreads by 10%
-(rppd) to 25% (rhigh) between the bcs and wcs corners, so the held gain at code 6 spread from
-7.4 dB (ss) to 21.2 dB (ff) on the extraction at 27 C, beyond the 8 to 11 dB that 15 trim steps
-span, and the steps at low codes reached 0.9 dB. Three attempts on the reference are recorded
-with the gain_trimmed row in signoff/pending.
+The boosted stages are regenerative. From the trim table, their gain moves about 3 dB per dB of
+stage current on the extraction, against about 1.5 dB for two plain cascodes, and every spread
+is amplified with it. The reference holds the CS gm to 1/R, so the stage current goes as
+1/R^2. With a quarter of R in rhigh (1020 to 1700 ohm per square between the bcs and wcs
+corners), the held gain at code 6 spread from 7.4 dB (ss) to 21.2 dB (ff) on the extraction at
+27 C, beyond what 15 trim steps span, and the steps at low codes reached 0.9 dB. Three attempts
+on the reference alone did not close it. A scratch sweep at tt (2026-12-23) split the spread
+into 4 dB each way from the resistor corners, 2.9 dB each way from the transistor corners and
+0.3 dB from the MIM corners. The fix moved the temperature slope out of the reference: R is all
+rppd (10% spread) and the load tanks carry rsil shunts (600 ohm in stage 1, 200 ohm in stage 2,
++3100 ppm/K), which rise when hot and on wcs parts, where the coils' metal and the reference
+take gain away. With 44 base units in iref and a supply compensation that makes iref fall with
+vdd, the trim table (``make trim-table``, 2026-12-23) gives 11.4 dB (ss) to 16.6 dB (ff) at code
+6, within 0.7 dB from -40 to 125 C at a held code, steps of at most 0.60 dB, and every part a code.
 
 Mismatch of the bias chain
 --------------------------
@@ -120,3 +127,19 @@ Twelve mismatch samples at tt gave a stage-1 CS current spread of 11.4% (sigma) 
 in iref and 5.9% in the replica ratio. Four times the area in the reference's core devices cut
 it to 9.8%. A replica of four fingers did not help. The tester's S21 at code 6 then spreads
 over about 10 dB, and one sample in twelve was refused by the trim procedure.
+
+Envelope under the AC gain in the wake testbench
+------------------------------------------------
+The trapezoidal rule tunes a tank low by about (w h)^2 / 12, 0.75% at 2 ps steps, and the narrow
+boosted response then read 1.0 to 1.9 dB under the AC gain at the ss corners, so the wake
+testbench refused its own runs there. With the rsil-loaded tanks the error at ss, 125 C was
+0.46 dB at 1.5 ps steps and 0.31 dB at 1.25 ps, which the testbench now uses, at about 60% more
+run time than at 2 ps. The function figure at ss_hot is read that much low.
+
+Slow transistors with fast passives
+-----------------------------------
+``make crossings`` (2026-12-23, commit c16c55b) found two misses at ss transistors with bcs
+passives and 1.08 V, a pairing that no sign-off corner holds. At -40 C the held gain was
+10.85 dB, because the rsil load shunts are low on bcs parts and fall further when cold, while
+the procedure predicts the drift of an ss or tt part. At 125 C the CS headroom fell to 34 mV,
+because R is low on bcs parts and the stage current rises when hot. Neither is fixed yet.

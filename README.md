@@ -33,30 +33,39 @@ by one gdstk script (layout/vga_core.py) and simulated from its extraction.
 
 ## Results
 
-| Figure | tt | Worst corner | Row | Limit | State |
-|---|---|---|---|---|---|
-| mu_min | 1.065 | 1.049 (ss_cold, ff_cold) | stability | at least 1 | met |
-| mu_cm_min | 1.086 | 1.069 (ss, -40 C) | stability_common_mode | at least 1 | met |
-| headroom_mv | 286.9 | 137.1 (ss, 125 C) | headroom | at least 80 mV | met |
-| growth | 0.066 | 0.226 (ff_cold, -40 C) | kick_growth | at most 0.3 | met where run; ss, 125 C timed out |
-| decay | 0.050 | 0.079 (ss, 27 C) | kick_decay | at most 0.5 | met where run; ss, 125 C timed out |
-| gain_db (trimmed) | 13.45 | 10.82 (ss_hot, 125 C); ff parts refused by the trim | gain_trimmed | 12 to 16 dB | open |
-| gain_db (trimmed, 1.08 and 1.32 V) | 11.40, 14.87 | 11.40 (tt, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | open |
-| gain_db (trimmed, 12 samples) | 11.79 to 17.69 | | gain_trimmed_mismatch | 12 to 16 dB | open |
-| gain_untrimmed_db | 15.07 | 4.83 (ss, -40 C) to 17.23 (tt, -40 C) | gain_untrimmed | printed | |
-| range_db | 23.28 | 21.46 (tt, 125 C) | gain_range | at least 15 dB | met where trimmed |
-| nf_db | 12.06 | 14.20 (ss_hot) | noise_figure | at most 8 dB | open |
-| settle_ns | 94.6 | ss corners refused by the testbench's own check | wake_up | at most 200 ns | open |
-| gain_db (wake) | 12.78 | as above | function_tt, function | 12 to 16 dB | function_tt met, function open |
-| idd_ma | 10.10 | 11.51 (ff_cold) | supply_current | at most 20 mA | met |
-| ipd_ua | 0.326 (125 C) | 1.239 (ff_cold, 125 C) | power_down_current | at most 5 uA | met |
-| iref_ratio | 1.000 | not run since the fix | startup | 0.9 to 1.1 | met at tt in a run of that bench alone |
+| Figure | tt | Worst corner | Row | Limit | State | Run |
+|---|---|---|---|---|---|---|
+| mu_min | 1.065 | 1.049 (ss_cold, ff_cold) | stability, stability_temperature | at least 1 | met | A |
+| mu_cm_min | 1.087 | 1.071 (ss, -40 C) | stability_common_mode | at least 1 | met | A |
+| headroom_mv | 244.5 | 93.8 (ss, 125 C) | headroom | at least 80 mV | met | A |
+| growth | 0.0063 | 0.0136 (ss, -40 C) | kick_growth | at most 0.3 | met | A |
+| decay | 0.032 | 0.050 (ss, 27 C) | kick_decay | at most 0.5 | met | A |
+| gain_db (trimmed) | 15.01 | 12.44 (ss_hot, 125 C) | gain_trimmed | 12 to 16 dB | met | B |
+| gain_db (trimmed, 1.08 and 1.32 V) | 13.99, 15.29 | 13.42 (ss, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | met | B |
+| gain_db (trimmed, 12 samples) | 10.28 to 17.56 at -40 C, 13.87 to 15.94 at 125 C | | gain_trimmed_mismatch | 12 to 16 dB | open | B |
+| gain_untrimmed_db | 15.01 | 9.39 (ss, -40 C) to 16.22 (ff, 27 C) | gain_untrimmed | printed | | B |
+| range_db | 23.13 | 21.74 (ss_hot) | gain_range | at least 15 dB | met | B |
+| nf_db | 10.49 | 13.58 (ss_hot) | noise_figure | at most 8 dB | open | B |
+| settle_ns | 84.9 | 105.3 (ss_cold) | wake_up | at most 200 ns | met | C |
+| gain_db (wake) | 14.91 | 12.13 (ss_hot) | function_tt, function | 12 to 16 dB | met | C |
+| idd_ma | 12.69 | 13.66 (ff_cold) | supply_current | at most 20 mA | met | A |
+| ipd_ua | 0.340 (125 C) | 1.278 (ff_cold, 125 C) | power_down_current | at most 5 uA | met | A |
+| iref_ratio | 1.000 | 0.99994 (tt) | startup | 0.9 to 1.1 | met | A |
+| core mu_min | 1.065 | 1.049 (ss_cold) | core_stability (signoff/vga_core.toml) | at least 1 | met | D |
 
-Every value is from `signoff run signoff/vga24.toml` on 2026-12-22 with the core extracted from
-its layout (build/vga_core.gds, capacitance only) and the rest of the macro from its schematic.
-tt is 1.2 V and 27 C unless a temperature or supply is given. That run failed the startup
-bench, which then still named the mirror as a cell of its own; the bench now includes the
-mirror's schematic, and the startup figures above are from `signoff sim` of that bench alone.
+Every figure simulates the core extracted from its layout (build/vga_core.gds, capacitance
+only) inside the macro, whose coils, resistors, capacitors, reference and DAC are simulated from
+their schematics. tt is 1.2 V and 27 C unless a temperature or supply is given. The runs are:
+
+- A: `signoff run signoff/vga24.toml` on 2026-12-23 at commit feb5755. Its trim and wake
+  figures are superseded by B and C, because the next commit extended the trim table over
+  supply and temperature together and shortened the wake testbench's time step. Neither
+  change touches the cells or the benches of run A.
+- B: `signoff sim signoff/vga24.toml trim` (every corner, temperature, supply and mismatch
+  sample) on 2026-12-23 at commit c16c55b.
+- C: `signoff sim signoff/vga24.toml wake` (every corner) on 2026-12-23 at commit c16c55b.
+- D: `signoff run signoff/vga_core.toml` on 2026-12-23 at commit feb5755.
+
 The rows still open, with their best figures and attempts, are in signoff/pending, which CI
 prints. The model rows (model_gain, model_p1db) have no value because the model is not built.
 
