@@ -200,7 +200,7 @@ extracted core; an open row is on the pending list with its best figure and its 
    * - V8
      - Noise figure 10.8 dB at ss_hot.
      - serious
-     - Stage-1 load shunt raised to 3 kohm, input shunts replaced by neutralisation, headroom restored.
+     - Input shunts replaced by neutralisation and headroom restored. The stage-1 load shunt was raised to 3 kohm for stage-1 gain, then set to 600 ohm of rsil, which holds the gain over temperature at some cost in noise.
      - noise_figure row
      - open
    * - V9
