@@ -60,7 +60,7 @@ their schematics. tt is 1.2 V and 27 C unless a temperature or supply is given. 
 - A: `signoff run signoff/vga24.toml` on 2026-12-23 at commit feb5755. Its trim and wake
   figures are superseded by B and C, because the next commit extended the trim table over
   supply and temperature together and shortened the wake testbench's time step. Neither
-  change touches the cells or the benches of run A.
+  change touches the cells or the other testbenches.
 - B: `signoff sim signoff/vga24.toml trim` (every corner, temperature, supply and mismatch
   sample) on 2026-12-23 at commit c16c55b.
 - C: `signoff sim signoff/vga24.toml wake` (every corner) on 2026-12-23 at commit c16c55b.
