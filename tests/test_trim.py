@@ -65,10 +65,10 @@ def test_supply_drift_moves_the_part_up(tmp_path):
     # code 7 (centred at 13.25 dB)
     def low_supply(header, rows):
         for row in rows:
-            for temp in trim.TEMPERATURES:
-                name = "1v08" if temp == 27 else f"{trim.temperature_name(temp)}_1v08"
-                held = float(row[header.index(f"gain_tt_{trim.temperature_name(temp)}")])
-                row[header.index(f"gain_tt_{name}")] = f"{held - 1.5:.3f}"
+            for name, (temp, vdd) in trim.SUPPLIES.items():
+                if vdd == 1.08:
+                    held = float(row[header.index(f"gain_tt_{trim.temperature_name(temp)}")])
+                    row[header.index(f"gain_tt_{name}")] = f"{held - 1.5:.3f}"
         return header, rows
 
     assert trim.choose(S21_TT, trim.load_table(rewrite(tmp_path, low_supply))) == 8

@@ -46,6 +46,11 @@ def drift_name(drift):
     return drift if drift in SUPPLIES else temperature_name(drift)
 
 
+def condition(drift):
+    """(temperature, vdd) of a table column's drift."""
+    return SUPPLIES.get(drift, (drift, 1.2))
+
+
 def columns():
     return (["code"] + [f"s21_{part}" for part in PARTS]
             + [f"gain_{part}_{drift_name(drift)}" for part in PARTS for drift in DRIFTS])
