@@ -138,6 +138,20 @@ Second reading
      - kick bench, decay row, measurement tests
      - built
 
+Not adopted
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Finding
+     - Reason
+   * - A configuration of kind models cannot judge DRC, LVS or extraction, and no configuration of kind analog could be added.
+     - The first half holds and was planned for: signoff/vga_core.toml, of kind analog, judges the drawn core. The second does not, because signoff's lock check fails only blocks of kind block for limits of their own, and vga_core's limits are locked in signoff/vga_core.limits.toml. Covered by ``signoff run signoff/vga_core.toml`` (DRC, LVS and core_stability pass).
+   * - A 5-bit trim DAC.
+     - The specification fixes a 4-bit DAC, so the reference code and the span moved instead (see P5).
+
 Measured findings on the first cut
 ----------------------------------
 
