@@ -15,13 +15,13 @@ FREQUENCY = 24e9
 SOURCE = "vsrc srcd 0 dc 0 ac {1-sp}"
 
 FIXTURE = """
-.include cells/vga24.sp
+{include}
 .include benches/harness.sp
 
 .param sp=0 asleep=0 release=10n g1=0 g2=0 g3=0 t0=0 t1=0 t2=0 t3=0
 
 xsupply vdd 0 supply
-xdut inp inn outp outn gain1 gain2 gain3 trim0 trim1 trim2 trim3 pd vdd 0 vga24
+xdut inp inn outp outn gain1 gain2 gain3 trim0 trim1 trim2 trim3 pd vdd 0 {macro}
 * pd is held low, or with asleep=1 released with a 100 ps edge
 vpd pdd 0 pwl(0 {asleep*vdd} {release} {asleep*vdd} {release+100p} 0)
 rpd pdd pd 1k
@@ -55,8 +55,10 @@ cln outn 0 {sp > 0.5 ? 1e-18 : 50f}
 """
 
 
-def fixture(source=SOURCE):
-    return FIXTURE.replace("{source}", source)
+def fixture(source=SOURCE, include=".include cells/vga24.sp", macro="vga24"):
+    """The pins' drivers, source and load around the macro (or around another subcircuit with
+    the macro's pins, such as the model's block benches use)."""
+    return FIXTURE.replace("{source}", source).replace("{include}", include).replace("{macro}", macro)
 
 
 def bits(code):
