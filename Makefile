@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/vga24.toml
 
-.PHONY: all layout extract picture tables trim-table check-tables sim share bias test unit signoff crossings clean
+.PHONY: all layout extract picture tables trim-table check-tables sim share bias test unit signoff crossings compression plots leakage clean
 
 all: check-tables
 	$(PYTHON) -m compileall -q vga24 benches
@@ -33,6 +33,7 @@ sim:
 	signoff sim $(CONFIG) trim --corner tt
 	signoff sim $(CONFIG) stab --corner tt
 	signoff sim $(CONFIG) idle --corner tt
+	signoff sim $(CONFIG) model --corner tt
 
 # bias block testbench over process, temperature and supply
 bias:
@@ -53,6 +54,16 @@ test: all unit signoff
 
 crossings: extract
 	$(PYTHON) -m vga24.crossings
+
+# records too long for CI, their results committed
+compression: extract
+	$(PYTHON) benches/compression.py --folder build/compression --output data/compression.csv
+
+plots: extract picture
+	$(PYTHON) -m vga24.plots --folder build/plots
+
+leakage: extract
+	$(PYTHON) benches/leakage.py --folder build/leakage
 
 clean:
 	rm -rf build
