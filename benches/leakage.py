@@ -1,5 +1,6 @@
 """Power-down supply current of each block of the macro at 125 C, from a transient as the
-idle testbench takes it: code pins low, then all high, with pd asserted throughout."""
+idle testbench takes it: code pins low, then all high, with pd asserted throughout. The
+RF stacks draw part of theirs through the load coils and shunts, which are sensed apart."""
 
 import argparse
 import re
@@ -12,14 +13,17 @@ sys.path.insert(0, str(ROOT))
 
 from vga24 import spice  # noqa: E402
 
-BLOCKS = ("core", "bias", "trim")
+BLOCKS = ("core", "bias", "trim", "load")
 POINTS = (("ff", "bcs", 1.32), ("tt", "typ", 1.2), ("ss", "wcs", 1.08))
 
 
 def split_supply(text):
     """cells/vga24.sp with each block's vdd pin on a net of its own (vdd_core, vdd_bias, vdd_trim)."""
     text = re.sub(r"\n\+", " ", text)
-    for block in BLOCKS:
+    text, count = re.subn(r"(?m)^(x[lr]load\S+) vdd ", r"\1 vdd_load ", text)
+    if count != 8:
+        raise RuntimeError(f"cells/vga24.sp: expected 8 load coils and shunts on vdd, found {count}")
+    for block in BLOCKS[:3]:
         pattern = rf"(?m)^(x{block} .*?) vdd (vss v\S+)$"
         text, count = re.subn(pattern, rf"\1 vdd_{block} \2", text)
         if count != 1:

@@ -75,7 +75,9 @@ def main():
         print(f"step_{low}_{high}_model_db = {steps[k]:.4f}")
         print(f"step_{low}_{high}_phase_model_deg = {phases[k]:.2f}")
         print(f"step_{low}_{high}_transistor_db = {gains[k] - gains[k + 1]:.4f}")
+    terms = model.noise_terms(first, second, noise1, noise2, freq)
     print(f"nf_model_db = {model.nf_db(first, second, noise1, noise2, freq):.4f}")
+    print(f"noise_share_stage1 = {terms[0] / sum(terms):.4f}")
     print(f"nf_transistor_db = {noise:.4f}")
     for stage, large in ((1, large1), (2, large2)):
         # the gate transfer's 1 dB amplitude, where it compresses within the sweep at all

@@ -143,3 +143,37 @@ passives and 1.08 V, a pairing that no sign-off corner holds. At -40 C the held 
 10.85 dB, because the rsil load shunts are low on bcs parts and fall further when cold, while
 the procedure predicts the drift of an ss or tt part. At 125 C the CS headroom fell to 34 mV,
 because R is low on bcs parts and the stage current rises when hot. Neither is fixed yet.
+
+Model stage read with its outputs shorted
+-----------------------------------------
+The first cut of the model read each stage's transconductance as its short-circuit current
+over its gate voltage while the pins drove the macro. Shorting stage 2's outputs changes its
+input admittance, because the boosted cascode couples the output back towards the gates, so
+the gate voltage of that run was not the one in operation. The model gave 14.71 dB against
+15.01 dB from the transistors at tt. The gates are now forced by an AC source through a large
+capacitor when the current is read, and held at AC ground when the tank is read, which is the
+exact cascade of the stages as two-ports (0.007 dB at tt).
+
+Gain steps from the dump shares alone
+-------------------------------------
+With the tank read at code 000 only, the model's steps were 3.9, 5.7 and 8.0 dB against 6.9,
+7.5 and 8.8 dB from the transistors at tt. The boosted signal cascode's output conductance is
+negative and scales with its current, so stage 2's tank impedance falls as the dumps take that
+current. The tank is now read at every gain code, and the steps agree within 0.4 dB. What is
+left is stage 2's input admittance, which also follows the code while stage 1's tank is read
+with stage 2 at 000.
+
+Compression of a transfer that expands first
+--------------------------------------------
+The pseudo-differential CS pair's DC transfer expands before it compresses, and at ff, -40 C
+it had not lost 1 dB at 1.2 V of differential gate drive, so the model bench stopped. The
+sweep now takes each gate down to about vss, and a transfer that still holds there is taken as
+not limiting the stage. The cascodes' margin above VDSAT then sets the compression point.
+
+A planted model fault that the trim refused
+-------------------------------------------
+The first planted fault for the model shortened the reference resistor, which the supply and
+headroom rows caught. The stage currents rose by a quarter or more, and because the gain moves
+about 3 dB per dB of current the trim procedure refused the tt die, so the model testbench
+printed no figure there. The planted fault is now a trim DAC whose MSB has half its units,
+which leaves codes 0 to 7 alone and lowers the gain of parts that trim to a high code.

@@ -225,7 +225,10 @@ def elements(macro_text, core_text):
         if words and words[0].lower().startswith("x") and words[0].lower() not in ("xcore",):
             nets = [w for w in words[1:] if "=" not in w][:-1]
             owner[f"xdut.{words[0].lower()}"] = stage_of(nets)
-    for line in core_text.splitlines():
+    found = re.search(r"(?ms)^\.subckt vga_core\b(.*?)^\.ends", core_text)
+    if not found:
+        raise BlockError("the netlist holds no vga_core subcircuit")
+    for line in found[1].splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x"):
             nets = [w for w in words[1:] if "=" not in w][:-1]

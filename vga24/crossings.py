@@ -24,6 +24,7 @@ BENCHES = (
     ("headroom", "stages and mirror", ("headroom_mv",)),
     ("startup", "reference", ("iref_ratio",)),
     ("idle", "whole macro", ("idd_ma", "ipd_ua")),
+    ("model", "block testbenches and the model", ("gain_error_db", "p1db_dbm")),
 )
 
 
@@ -126,7 +127,8 @@ below are from {run}.
 {table}
 The limits are the specification's: held gain 12 to 16 dB, range at least 15 dB, noise figure at
 most 8 dB, supply current at most 20 mA, power-down current at most 5 uA, iref_ratio 0.9 to 1.1,
-and the project's 80 mV of headroom. What a crossing misses is listed in signoff/pending.
+the model within 1 dB of the transistors, and the project's 80 mV of headroom. What a crossing
+misses is listed, with its cause, under Known limits in the datasheet and in Design failures.
 """
 
 

@@ -140,8 +140,9 @@ def steps(second, freq, codes):
             [math.degrees(np.angle(low / high)) for high, low in zip(shares, shares[1:])])
 
 
-def noise_factor(first, second, noise_first, noise_second, freq, code="000"):
-    """Friis cascade of the stages' own noise densities (V^2/Hz at each stage's next node)."""
+def noise_terms(first, second, noise_first, noise_second, freq, code="000"):
+    """The two Friis terms, F1 - 1 and (F2 - 1) / G1, of the stages' own noise densities
+    (V^2/Hz at each stage's next node), referred to the source EMF."""
     _check_pair(first, second)
     for value in (noise_first, noise_second):
         if not (np.isfinite(value) and value >= 0):
@@ -149,7 +150,11 @@ def noise_factor(first, second, noise_first, noise_second, freq, code="000"):
     g1 = first.at(first.h_src * first.h_in * first.gain(), freq)
     g2 = second.at(second.gain(code), freq)
     source = 4 * BOLTZMANN * T0 * SOURCE_OHM
-    return 1 + (noise_first / abs(g1) ** 2 + noise_second / abs(g1 * g2) ** 2) / source
+    return noise_first / abs(g1) ** 2 / source, noise_second / abs(g1 * g2) ** 2 / source
+
+
+def noise_factor(*args, **options):
+    return 1 + sum(noise_terms(*args, **options))
 
 
 def nf_db(*args, **options):
