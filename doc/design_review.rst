@@ -62,7 +62,7 @@ Findings
      - serious
      - 2 ps steps, saved nodes only, a 10 ns slice timed first, faults aimed at short benches.
      - CI minutes printed by .ci/run
-     - timed on the schematic with ideal stand-in bias currents: a 10 ns slice after release took 9 s with the reference run, the whole 240 ns run 76 s; the full sign-off run took 9.5 minutes on 8 cores
+     - over the aim: the wake transient on the extraction runs at 1.25 ps steps (see Design failures) and takes about 33 minutes a corner on a loaded machine, and the last clean-clone CI took 57 minutes on 8 cores. Faults aim at the stab and trim testbenches
    * - M1
      - Trim 15 draws 1.3 times the reference current.
      - minor
@@ -180,7 +180,7 @@ extracted core; an open row is on the pending list with its best figure and its 
      - serious
      - The reference pair has the CS length and its diode runs at the CS density, so the CS gm follows 1/R. R is all rppd, and the coils' metal is offset by rsil shunts on the load tanks rather than by rhigh in R, because rhigh's 25% process spread, squared in the stage current, spread the held gain beyond the trim span (block testbench ``make bias``: CS gm within 0.994 to 1.013 of its 27 C value from -40 to 125 C on every part).
      - gain_trimmed at -40, 27 and 125 C, bias block testbench
-     - met: held gain 12.44 to 15.01 dB at -40, 27 and 125 C on every process corner (run B of the README)
+     - met: held gain 12.44 to 15.01 dB at -40, 27 and 125 C on every process corner (the sign-off run named in the README)
    * - V3
      - 420 um of off dumps per side cost 4 dB of stage 2.
      - serious
@@ -222,7 +222,7 @@ extracted core; an open row is on the pending list with its best figure and its 
      - serious
      - Stage currents of about 3.1 mA (stage 1) and 2.4 mA (stage 2) per device at tt, trim 6, over the plan's 2.4 mA for stage 1, because the rsil-loaded tanks that hold the gain over temperature need the gm.
      - supply_current row
-     - met, 13.7 mA at ff_cold (run A of the README)
+     - met, 13.7 mA at ff_cold (the sign-off run named in the README)
    * - V10
      - The replica was one 1.15 um finger against 2 um CS fingers.
      - minor
@@ -278,7 +278,7 @@ Review of the revised plan
      - serious
      - A cascode on the reference's K-side devices keeps their drain off vdd, and a supply compensation current into R makes iref fall about 5% from 1.08 to 1.32 V, which holds the CS gm, whose drains follow vdd while the replica's drain does not. The trim table holds the gain at 1.08 and 1.32 V, so the procedure centres the part over supply as well as temperature.
      - project row gain_trimmed_supply
-     - met: 13.42 to 15.29 dB at 1.08 and 1.32 V (run B of the README)
+     - met: 13.42 to 15.29 dB at 1.08 and 1.32 V (the sign-off run named in the README)
    * - P5
      - With iref near 12 LSB the steps near code 0 approach 0.9 dB.
      - serious

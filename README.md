@@ -31,45 +31,52 @@ resistors, the coupling and decoupling capacitors and the bias resistors sit in 
 cells/vga24.sp around the core (cells/vga_core.sp: both stages and the mirror), which is drawn
 by one gdstk script (layout/vga_core.py) and simulated from its extraction.
 
+The Python package vga24 holds the production trim procedure (vga24/trim.py), the behavioural
+model of gain, gain steps, noise and compression (vga24/model.py), whose parameters come from
+block testbenches of the reference with its DAC and of each stage (vga24/blocks.py), and the
+measurements that the testbenches print. The model testbench builds the model at each corner
+and compares it with the extracted macro at the trim code that the procedure returns.
+
 ## Results
 
-| Figure | tt | Worst corner | Row | Limit | State | Run |
+| Figure | tt | Worst corner | Row | Limit | State | Made from |
 |---|---|---|---|---|---|---|
-| mu_min | 1.065 | 1.049 (ss_cold, ff_cold) | stability, stability_temperature | at least 1 | met | A |
-| mu_cm_min | 1.087 | 1.071 (ss, -40 C) | stability_common_mode | at least 1 | met | A |
-| headroom_mv | 244.5 | 93.8 (ss, 125 C) | headroom | at least 80 mV | met | A |
-| growth | 0.0063 | 0.0136 (ss, -40 C) | kick_growth | at most 0.3 | met | A |
-| decay | 0.032 | 0.050 (ss, 27 C) | kick_decay | at most 0.5 | met | A |
-| gain_db (trimmed) | 15.01 | 12.44 (ss_hot, 125 C) | gain_trimmed | 12 to 16 dB | met | B |
-| gain_db (trimmed, 1.08 and 1.32 V) | 13.99, 15.29 | 13.42 (ss, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | met | B |
-| gain_db (trimmed, 12 samples) | 10.28 to 17.56 at -40 C, 13.87 to 15.94 at 125 C | | gain_trimmed_mismatch | 12 to 16 dB | open | B |
-| gain_untrimmed_db | 15.01 | 9.39 (ss, -40 C) to 16.22 (ff, 27 C) | gain_untrimmed | printed | | B |
-| range_db | 23.13 | 21.74 (ss_hot) | gain_range | at least 15 dB | met | B |
-| nf_db | 10.49 | 13.58 (ss_hot) | noise_figure | at most 8 dB | open | B |
-| settle_ns | 84.9 | 105.3 (ss_cold) | wake_up | at most 200 ns | met | C |
-| gain_db (wake) | 14.91 | 12.13 (ss_hot) | function_tt, function | 12 to 16 dB | met | C |
-| idd_ma | 12.69 | 13.66 (ff_cold) | supply_current | at most 20 mA | met | A |
-| ipd_ua | 0.340 (125 C) | 1.278 (ff_cold, 125 C) | power_down_current | at most 5 uA | met | A |
-| iref_ratio | 1.000 | 0.99994 (tt) | startup | 0.9 to 1.1 | met | A |
-| core mu_min | 1.065 | 1.049 (ss_cold) | core_stability (signoff/vga_core.toml) | at least 1 | met | D |
+| mu_min | 1.065 | 1.049 (ss_cold, ff_cold) | stability, stability_temperature | at least 1 | met | extracted |
+| mu_cm_min | 1.087 | 1.071 (ss, -40 C) | stability_common_mode | at least 1 | met | extracted |
+| headroom_mv | 244.5 | 93.8 (ss, 125 C) | headroom | at least 80 mV | met | extracted |
+| growth | 0.0063 | 0.0136 (ss, -40 C) | kick_growth | at most 0.3 | met | extracted |
+| decay | 0.032 | 0.050 (ss, 27 C) | kick_decay | at most 0.5 | met | extracted |
+| gain_db (trimmed) | 15.01 | 12.44 (ss_hot, 125 C) | gain_trimmed | 12 to 16 dB | met | extracted |
+| gain_db (trimmed, 1.08 and 1.32 V) | 13.99, 15.29 | 13.42 (ss, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | met | extracted |
+| gain_db (trimmed, 12 samples) | 10.28 to 17.56 at -40 C, 13.87 to 15.94 at 125 C | | gain_trimmed_mismatch | 12 to 16 dB | open | extracted |
+| gain_untrimmed_db | 15.01 | 9.39 (ss, -40 C) to 16.22 (ff, 27 C) | gain_untrimmed | printed | | extracted |
+| range_db | 23.13 | 21.75 (ss_hot) | gain_range | at least 15 dB | met | extracted |
+| steps_monotonic | 1 | 1 | gain_steps_monotonic | stretch | met | extracted |
+| nf_db | 10.49 | 13.58 (ss_hot) | noise_figure | at most 8 dB | open | extracted |
+| settle_ns | 84.9 | 105.3 (ss_cold) | wake_up | at most 200 ns | met | extracted |
+| gain_db (wake) | 14.91 | 12.13 (ss_hot) | function_tt, function | 12 to 16 dB | met | extracted |
+| idd_ma | 12.69 | 13.66 (ff_cold) | supply_current | at most 20 mA | met | extracted |
+| ipd_ua | 0.340 (125 C) | 1.278 (ff_cold, 125 C) | power_down_current | at most 5 uA | met | extracted |
+| iref_ratio | 1.000 | 0.99994 (tt) | startup | 0.9 to 1.1 | met | schematic |
+| gain_error_db | 0.007 | 0.025 (ff_cold) | model_gain | at most 1 dB | met | model and extracted |
+| p1db_dbm | -14.4 | -14.9 (ss_cold) | model_p1db | stretch, at least -22 dBm | met | model |
+| core mu_min | 1.065 | 1.049 (ss_cold) | core_stability (signoff/vga_core.toml) | at least 1 | met | extracted |
 
-Every figure simulates the core extracted from its layout (build/vga_core.gds, capacitance
-only) inside the macro, whose coils, resistors, capacitors, reference and DAC are simulated from
-their schematics. tt is 1.2 V and 27 C unless a temperature or supply is given. The runs are:
-
-- A: `signoff run signoff/vga24.toml` on 2026-12-23 at commit feb5755. Its trim and wake
-  figures are superseded by B and C, because the next commit extended the trim table over
-  supply and temperature together and shortened the wake testbench's time step. Neither
-  change touches the cells or the other testbenches.
-- B: `signoff sim signoff/vga24.toml trim` (every corner, temperature, supply and mismatch
-  sample) on 2026-12-23 at commit c16c55b.
-- C: `signoff sim signoff/vga24.toml wake` (every corner) on 2026-12-23 at commit c16c55b.
-- D: `signoff run signoff/vga_core.toml` on 2026-12-23 at commit feb5755.
+"Extracted" figures simulate the core extracted from its layout (build/vga_core.gds,
+capacitance only) inside the macro, whose coils, resistors, capacitors, reference and DAC are
+simulated from their schematics. The start-up row simulates the reference, DAC and mirror from
+their schematics. tt is 1.2 V and 27 C unless a temperature or supply is given. Every figure is
+from `signoff run signoff/vga24.toml` (core_stability from `signoff run signoff/vga_core.toml`)
+on 2026-12-23 at commit e43f6df, which ended SIGNOFF OPEN with only the pending rows failing
+and both planted faults caught, and SIGNOFF PASS. Later commits add documents, plots, records
+and a printed noise share to the model testbench, and change no cell or judged figure.
 
 The rows still open, with their best figures and attempts, are in signoff/pending, which CI
-prints. The model rows (model_gain, model_p1db) have no value because the model is not built.
+prints. The datasheet (doc/datasheet.rst) gives the same figures with the model's beside the
+transistors', the transistors' input 1 dB compression from `make compression` (-8.2 dBm at
+tt, against -14.4 dBm from the model), the power-down current by block and the plots.
 
-The drawn core (doc/vga_core.png) is 154.4 um by 42.8 um. `signoff run signoff/vga_core.toml`
+The drawn core (doc/vga_core.png) is 154.35 um by 42.80 um. `signoff run signoff/vga_core.toml`
 judges its DRC, LVS, extraction and the core_stability row.
 
 ## Commands
@@ -82,7 +89,10 @@ judges its DRC, LVS, extraction and the core_stability row.
 | `make bias` | the bias block testbench over process, temperature and supply |
 | `make share` | the stage-2 share testbench (dumps present and removed, 24 GHz) |
 | `make crossings` | each block's shortest testbench at the crossings of the specification's ranges, into doc/crossings.rst |
-| `make sim` | runs the trim, stab and idle testbenches of the whole macro at tt and prints their figures |
+| `make sim` | runs the trim, stab, idle and model testbenches at tt and prints their figures |
+| `make compression` | the extracted macro's input 1 dB compression at tt, one 24 GHz transient per level, into data/compression.csv (about 30 minutes) |
+| `make plots` | redraws the datasheet's plots in doc/ from its own runs, the wake testbench among them (about 30 minutes) |
+| `make leakage` | the power-down current of each block at 125 C |
 | `make test` | what CI runs: `make`, the unit tests, then `signoff run` on signoff/vga24.toml and signoff/vga_core.toml |
 | `make tables` | regenerates the gm/ID tables (data/gmid) into build/gmid |
 | `make trim-table` | regenerates data/trim_table.csv |
@@ -103,5 +113,6 @@ of their analog blocks. There is therefore no SystemVerilog, no OpenROAD flow an
 
 ## Documents
 
-doc/datasheet.rst (pins, operation, figures and known limits), doc/design_review.rst,
-doc/failures.rst, doc/coil.rst, doc/bias.rst and doc/crossings.rst.
+doc/datasheet.rst (pins, operation, figures, the model, power-down current by block, layout
+and known limits), doc/design_review.rst, doc/failures.rst, doc/coil.rst, doc/bias.rst and
+doc/crossings.rst.
