@@ -18,7 +18,8 @@ POINTS = (("ff", "bcs", 1.32), ("tt", "typ", 1.2), ("ss", "wcs", 1.08))
 
 
 def split_supply(text):
-    """cells/vga24.sp with each block's vdd pin on a net of its own (vdd_core, vdd_bias, vdd_trim)."""
+    """cells/vga24.sp with each block's vdd pin on a net of its own (vdd_core, vdd_bias, vdd_trim),
+    and the load coils and shunts on vdd_load."""
     text = re.sub(r"\n\+", " ", text)
     text, count = re.subn(r"(?m)^(x[lr]load\S+) vdd ", r"\1 vdd_load ", text)
     if count != 8:

@@ -2,6 +2,7 @@
 the Python model built from them alone, and the whole circuit at the trim code that the
 production procedure returns for this die, side by side."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -76,7 +77,7 @@ def main():
         print(f"step_{low}_{high}_phase_model_deg = {phases[k]:.2f}")
         print(f"step_{low}_{high}_transistor_db = {gains[k] - gains[k + 1]:.4f}")
     terms = model.noise_terms(first, second, noise1, noise2, freq)
-    print(f"nf_model_db = {model.nf_db(first, second, noise1, noise2, freq):.4f}")
+    print(f"nf_model_db = {10 * math.log10(1 + sum(terms)):.4f}")
     print(f"noise_share_stage1 = {terms[0] / sum(terms):.4f}")
     print(f"nf_transistor_db = {noise:.4f}")
     for stage, large in ((1, large1), (2, large2)):

@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import signals
+
 from vga24 import compression
 from vga24.compression import CompressionError
 
@@ -15,11 +17,7 @@ ONE_DB_FRACTION = 1 - 10 ** (-1 / 20)
 
 
 def uneven_time(stop, step=1.25e-12, seed=3):
-    """Time points with a step between 0.2 and 1 times step, as a transient with a step limit writes."""
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.2, 1.0, int(5 * stop / step) + 10)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
+    return signals.uneven_time(stop, step, 0.2, 1.0, seed)
 
 
 def bench():

@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import signals
+
 from vga24 import measure
 from vga24.measure import MeasureError
 
@@ -54,11 +56,7 @@ def notes(done):
 
 
 def uneven_time(stop, step=1e-12, seed=1):
-    """Time points with a variable step between 0.3 and 1.7 times step, as a transient writes."""
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.3, 1.7, int(1.2 * stop / step) + 10)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return time[time <= stop]
+    return signals.uneven_time(stop, step, 0.3, 1.7, seed)
 
 
 # reader on files written by ngspice 45

@@ -5,6 +5,8 @@ import math
 import numpy as np
 from scipy.interpolate import CubicSpline
 
+from vga24 import measure
+
 POINTS_PER_PERIOD = 64
 ONE_DB = 1.0
 
@@ -37,8 +39,7 @@ def fundamental(time, signal, freq, cycles, points=POINTS_PER_PERIOD):
         raise CompressionError("the record's time is not increasing")
 
     # repeated time points, as at breakpoints, keep the last value
-    keep = np.append(np.diff(time) > 0, True)
-    time, signal = time[keep], signal[keep]
+    time, signal = measure._strict(time, signal)
 
     # window
     cycles = int(cycles)
