@@ -5,9 +5,10 @@ xcore in1p in1n out1p out1n cas1p cas1n in2p in2n outp outn cas2p cas2n
 xbias iref vbp pd vdd vss vga_bias
 xtrim iref vbp trim0 trim1 trim2 trim3 pd vdd vss vga_trim
 
-* input coupling, about 0.6 pF
-xcinp inp in1p cap_cmim w=20u l=20u
-xcinn inn in1n cap_cmim w=20u l=20u
+* input coupling, about 1.4 pF
+* near 5 ohm at 24 GHz, so the shunt coil alone sets the gate over pin voltage
+xcinp inp in1p cap_cmim w=30u l=30u
+xcinn inn in1n cap_cmim w=30u l=30u
 
 * CS gate bias
 * each stage has its own feed (2 kohm) and decoupling from the replica node, so
@@ -16,22 +17,28 @@ xrfeed1 iref vbias1 vss rppd w=0.5u l=3.7u b=0
 xrfeed2 iref vbias2 vss rppd w=0.5u l=3.7u b=0
 xcvb1 vbias1 vss cap_cmim w=30u l=30u
 xcvb2 vbias2 vss cap_cmim w=30u l=30u
-* 1 kohm at the stage-1 gates, 10 kohm at stage 2. the 1 kohm widens the window of the
-* neutralising capacitors on the extraction, for about 0.2 dB of noise figure
-xrg1p vbias1 in1p vss rppd w=0.5u l=1.8u b=0
-xrg1n vbias1 in1n vss rppd w=0.5u l=1.8u b=0
+* stage-1 gate coils
+* 0.3 nH from each gate to vbias1 resonates the input capacitance near 24 GHz and
+* carries the gate bias. the gate over pin voltage is about 0.98 and within 0.4 dB from
+* 22 to 26 GHz, and the input pair loses none of its signal to the source's 50 ohm.
+* a smaller coil with a smaller coupling capacitor gives more voltage gain, but the match
+* then resonates too sharply for the band
+xlin1p in1p vbias1 vss coil l=300p
+xlin1n in1n vbias1 vss coil l=300p
+
+* 10 kohm at the stage-2 gates
 xrg2p vbias2 in2p vss rppd w=0.5u l=19u b=0
 xrg2n vbias2 in2n vss rppd w=0.5u l=19u b=0
 
 * stage 1 load tanks
-* 0.22 nH with the stage-2 input and the drawn wiring centres the tank at 24 GHz, which
-* is narrow, so the value follows the extraction. the 600 ohm rsil shunt (+3100 ppm/K,
-* 14% process spread) rises when hot and on wcs parts, where the coils' metal and the
-* reference take gain away, so the held gain moves under 1 dB from -40 to 125 C
+* 0.22 nH with the stage-2 input and the drawn wiring centres the tank at 24 GHz, so
+* the value follows the extraction. the 270 ohm rppd shunt is nearly flat over
+* temperature. with the gate coils' gain the stage needs no rsil slope of its own, and
+* the stage-2 shunt alone holds the held gain at ss within 0.5 dB from -40 to 125 C
 xlload1p vdd out1p vss coil l=222p
 xlload1n vdd out1n vss coil l=222p
-xrload1p vdd out1p vss rsil w=0.5u l=43u b=0
-xrload1n vdd out1n vss rsil w=0.5u l=43u b=0
+xrload1p vdd out1p vss rppd w=2u l=1.8u b=0
+xrload1n vdd out1n vss rppd w=2u l=1.8u b=0
 
 * stage 1 gate coils
 * 0.15 nH with a 300 ohm shunt per side. a larger coil makes the input port

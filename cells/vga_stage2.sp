@@ -20,92 +20,97 @@ xneun dp inn cap_cmim w=4u l=4u
 * widths) give about 16.5 dB of range at 24 GHz. each off unit still loads the CS
 * drain with about 6 fF, so the total is held near 6.5 widths. p and n units share each gate node,
 * where the differential signal cancels
-xdump1p0 vdd dg1 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump1p1 vdd dg1 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump1p2 vdd dg1 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump1p3 vdd dg1 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump1n0 vdd dg1 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump1n1 vdd dg1 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump1n2 vdd dg1 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump1n3 vdd dg1 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdump1p0 vdd dg1 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump1p1 vdd dg1 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump1p2 vdd dg1 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump1p3 vdd dg1 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump1n0 vdd dg1 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump1n1 vdd dg1 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump1n2 vdd dg1 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump1n3 vdd dg1 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
 
-xdump2p0 vdd dg2 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2p1 vdd dg2 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2p2 vdd dg2 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2p3 vdd dg2 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2p4 vdd dg2 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2p5 vdd dg2 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2p6 vdd dg2 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2p7 vdd dg2 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2p8 vdd dg2 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2p9 vdd dg2 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2n0 vdd dg2 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2n1 vdd dg2 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2n2 vdd dg2 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2n3 vdd dg2 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2n4 vdd dg2 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2n5 vdd dg2 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2n6 vdd dg2 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2n7 vdd dg2 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2n8 vdd dg2 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump2n9 vdd dg2 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdump2p0 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p1 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p2 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p3 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p4 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p5 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p6 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p7 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p8 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p9 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p10 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2p11 vdd dg2 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n0 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n1 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n2 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n3 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n4 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n5 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n6 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n7 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n8 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n9 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n10 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump2n11 vdd dg2 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
 
-xdump3p0 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p1 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p2 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p3 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p4 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p5 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p6 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p7 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p8 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p9 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p10 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p11 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p12 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p13 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p14 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p15 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p16 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p17 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p18 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p19 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p20 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p21 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p22 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p23 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p24 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p25 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p26 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3p27 vdd dg3 dp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n0 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n1 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n2 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n3 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n4 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n5 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n6 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n7 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n8 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n9 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n10 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n11 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n12 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n13 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n14 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n15 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n16 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n17 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n18 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n19 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n20 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n21 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n22 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n23 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n24 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n25 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n26 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdump3n27 vdd dg3 dn vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdump3p0 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p1 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p2 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p3 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p4 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p5 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p6 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p7 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p8 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p9 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p10 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p11 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p12 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p13 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p14 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p15 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p16 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p17 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p18 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p19 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p20 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p21 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p22 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p23 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p24 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p25 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p26 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3p27 vdd dg3 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n0 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n1 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n2 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n3 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n4 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n5 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n6 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n7 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n8 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n9 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n10 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n11 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n12 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n13 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n14 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n15 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n16 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n17 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n18 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n19 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n20 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n21 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n22 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n23 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n24 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n25 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n26 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+xdump3n27 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
+
 * dump gate drive
 * a dump gate is vcas (on) or vss (off); on_k = gain_k and not pd. the pass device
 * of the widest dump is under 40 ohm, so its gate stays an RF ground
