@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/vga24.toml
 
-.PHONY: all layout extract picture tables trim-table check-tables sim share bias test unit signoff crossings compression plots leakage clean
+.PHONY: all layout extract picture tables trim-table check-tables sim share bias test unit signoff crossings compression noise plots leakage clean
 
 all: check-tables
 	$(PYTHON) -m compileall -q vga24 benches
@@ -58,6 +58,10 @@ crossings: extract
 # records too long for CI, their results committed
 compression: extract
 	$(PYTHON) benches/compression.py --folder build/compression --output data/compression.csv
+
+# added noise by element at tt and ss_hot
+noise: extract
+	$(PYTHON) benches/noise.py --folder build/noise --output data/noise_split.csv
 
 plots: extract picture
 	$(PYTHON) -m vga24.plots --folder build/plots

@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vga24 import compression, measure, spice, sweep, trim  # noqa: E402
+from vga24 import compression, measure, spice, sweep  # noqa: E402
 
 CORNER = ("tt", "typ", "typ")
 TEMP = 27
@@ -168,9 +168,7 @@ def main():
     netlist = folder / "cells.spice"
     netlist.write_text(spice.cells())
     header = spice.header(*CORNER, TEMP, VDD)
-    reference = sweep.parse(spice.run(sweep.deck(header, netlist, TEMP, VDD, trims=[]),
-                                      folder / "reference", name="reference"))
-    code = trim.choose(reference["s21_reference"], trim.load_table(ROOT / "data" / "trim_table.csv"))
+    code, reference = sweep.trim_code(folder / "reference", header, netlist, TEMP, VDD)
     die = Die(folder, header, netlist, code, reference, options.stop_ns)
 
     # levels

@@ -1,5 +1,5 @@
 """Trim testbench: the tester's measurement at 27 C and 1.2 V, the production trim
-procedure, then the judged gain, range and noise of the code it returns, on one die."""
+procedure, then the judged gain, range, band and noise of the code it returns, on one die."""
 
 import os
 import sys
@@ -7,18 +7,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from vga24 import measure, spice, sweep, trim  # noqa: E402
+from vga24 import measure, sweep  # noqa: E402
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    deck = sweep.deck(header, os.environ["SIGNOFF_NETLIST"], temp, vdd)
-    found = sweep.parse(spice.run(deck, folder, name="trim"))
-
-    table = trim.load_table(Path(__file__).resolve().parent.parent / "data/trim_table.csv")
-    code = trim.choose(found["s21_reference"], table)
+    code, found = sweep.trimmed(folder, header, os.environ["SIGNOFF_NETLIST"], temp, vdd,
+                                trims=[sweep.REFERENCE_CODE], band=True)
     gains = sweep.gains(found, code)
     noise = measure.nf_db(found[f"onoise_t{code}"], found[f"emf_t{code}"], 100.0, temp)
     steps = all(high > low for high, low in zip(gains, gains[1:]))
@@ -28,6 +25,7 @@ def main():
     print(f"gain_db = {gains[0]:.4f}")
     print(f"gain_untrimmed_db = {sweep.gains(found, sweep.REFERENCE_CODE)[0]:.4f}")
     print(f"range_db = {gains[0] - gains[-1]:.4f}")
+    print(f"band_db = {sweep.band(found, code):.4f}")
     print(f"nf_db = {noise:.4f}")
     print(f"steps_monotonic = {int(steps)}")
 

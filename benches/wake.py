@@ -8,10 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vga24 import measure, spice, sweep, trim  # noqa: E402
+from vga24 import measure, spice, sweep  # noqa: E402
 
 RELEASE_NS = 10
 WINDOW_NS = 230
+OFF_LIMIT_DB = -20
 
 # -40 dBm available from 100 ohm differential is 8.94 mV of EMF amplitude
 TONE = "vsrc srcd 0 dc 0 ac 1 sin(0 8.94m 24e9)"
@@ -25,8 +26,7 @@ def main():
     minutes = float(os.environ.get("WAKE_MINUTES", "70"))
     stop_ns = float(os.environ.get("WAKE_STOP_NS", RELEASE_NS + WINDOW_NS))
 
-    reference = sweep.parse(spice.run(sweep.deck(header, netlist, temp, vdd, trims=[]), folder, name="reference"))
-    code = trim.choose(reference["s21_reference"], trim.load_table(ROOT / "data/trim_table.csv"))
+    code, reference = sweep.trim_code(folder, header, netlist, temp, vdd)
 
     # the same header, hence the same mismatch seed; the die's signature is compared below
     lines = [".control", "set noaskquit", "set wr_vecnames", "set wr_singlescale"]
@@ -54,10 +54,17 @@ def main():
     if abs(gain_db - found["gain_ac"]) > 1:
         sys.exit(f"the settled envelope gives {gain_db:.2f} dB but AC gives {found['gain_ac']:.2f} dB")
 
+    # an output that never shut off would otherwise pass with a settling time of zero
+    off_db = measure.off(folder / "wake.dat", "vout", RELEASE_NS, sweep.FREQUENCY)
+    if not off_db < OFF_LIMIT_DB:
+        sys.exit(f"the output envelope before pd release is {off_db:.2f} dB of its final value, "
+                 f"power-down must hold it under {OFF_LIMIT_DB} dB")
+
     print(f"trim_code = {code}")
     print(f"gain_ac_db = {found['gain_ac']:.4f}")
     print(f"settle_ns = {settle_ns:.3f}")
     print(f"gain_db = {gain_db:.4f}")
+    print(f"off_db = {off_db:.4f}")
 
 
 if __name__ == "__main__":

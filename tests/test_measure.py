@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import subprocess
 import sys
@@ -241,6 +242,85 @@ def test_settle_cli(tmp_path):
                    "--release", 10, "--freq", F0).returncode != 0
     assert run_cli("settle", path, "--out", "v(outd)", "--in", "v(ind)",
                    "--release", 140, "--freq", F0).returncode != 0
+
+
+# output before release
+
+def wake_bench():
+    spec = importlib.util.spec_from_file_location("wake_bench", ROOT / "benches" / "wake.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def asleep(level, release=10 * NS, tau=5 * NS):
+    """level of the final amplitude until release, then a rise to the final amplitude."""
+    return lambda time: np.where(time > release, 1 - (1 - level) * np.exp(-(time - release) / tau), level)
+
+
+@pytest.mark.parametrize("level", [0.03, 0.001])
+def test_off_output_shut_off_before_release(level):
+    time, out, _ = settle_signals(asleep(level), stop=60 * NS)
+    off_db = measure.envelope_off(time, out, 10 * NS, F0)
+    assert off_db == pytest.approx(20 * math.log10(level), abs=0.05)
+    assert off_db < wake_bench().OFF_LIMIT_DB
+
+
+def test_off_output_on_all_along_fails_the_bench():
+    time, out, _ = settle_signals(lambda time: np.ones_like(time), stop=60 * NS)
+    off_db = measure.envelope_off(time, out, 10 * NS, F0)
+    assert off_db == pytest.approx(0.0, abs=0.01)
+    assert not off_db < wake_bench().OFF_LIMIT_DB
+
+
+def test_off_output_larger_before_release_is_positive():
+    time, out, _ = settle_signals(asleep(2.0), stop=60 * NS)
+    assert measure.envelope_off(time, out, 10 * NS, F0) == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_off_window_is_the_last_ns_before_release():
+    release = 10 * NS
+
+    # on until 8.5 ns, then off until release: the window sees the off state
+    early = settle_signals(lambda time: np.where(time < 8.5 * NS, 1.0, asleep(0.01)(time)), stop=60 * NS)
+    assert measure.envelope_off(early[0], early[1], release, F0) == pytest.approx(-40, abs=0.05)
+
+    # off until 9.5 ns, then on: the window sees the output on
+    late = settle_signals(lambda time: np.where(time < 9.5 * NS, 0.01, 1.0), stop=60 * NS)
+    assert measure.envelope_off(late[0], late[1], release, F0) == pytest.approx(0, abs=0.01)
+
+
+def test_off_exactly_zero_reads_the_floor():
+    time, out, _ = settle_signals(asleep(0.0, release=12 * NS), stop=60 * NS)
+    assert measure.envelope_off(time, out, 10 * NS, F0) == measure.OFF_FLOOR_DB
+
+
+def test_off_from_file(tmp_path):
+    time, out, inp = settle_signals(asleep(0.05), stop=60 * NS)
+    path = write_wrdata(tmp_path / "wake.dat", "time", time, {"vout": out, "vin": inp})
+    assert measure.off(path, "vout", 10, F0) == pytest.approx(20 * math.log10(0.05), abs=0.05)
+    assert measure.off(path, "vin", 10, F0) == pytest.approx(0, abs=0.01)
+    with pytest.raises(MeasureError, match="no column"):
+        measure.off(path, "vmissing", 10, F0)
+    with pytest.raises(MeasureError):
+        measure.off(tmp_path / "none.dat", "vout", 10, F0)
+    nan = tmp_path / "nan.dat"
+    nan.write_text(path.read_text().replace(path.read_text().splitlines()[5].split()[1], "nan", 1))
+    with pytest.raises(MeasureError, match="non-finite"):
+        measure.off(nan, "vout", 10, F0)
+
+
+def test_off_bad_records_fail():
+    time, out, _ = settle_signals(asleep(0.03), stop=60 * NS)
+    with pytest.raises(MeasureError, match="window"):
+        measure.envelope_off(time, out, 0.5 * NS, F0)
+    with pytest.raises(MeasureError, match="final window"):
+        measure.envelope_off(time, out, 50 * NS, F0)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.envelope_off(time, np.zeros_like(time), 10 * NS, F0)
+    coarse = np.arange(0, 40 * NS, 10e-12)
+    with pytest.raises(MeasureError, match="time step"):
+        measure.envelope_off(coarse, np.cos(2 * np.pi * F0 * coarse), 10 * NS, F0)
 
 
 # stability factor

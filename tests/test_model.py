@@ -252,3 +252,44 @@ def test_macro_without_bias_drops_the_reference_and_the_dac():
     assert not any(line.startswith(("xbias ", "xtrim ")) for line in text.splitlines())
     with pytest.raises(blocks.BlockError):
         blocks.macro_without_bias(MACRO)
+
+
+# budget figures
+
+def test_peak_of_a_tank_between_the_points():
+    wide = np.linspace(10e9, 70e9, 121)
+    w0, r, q = 2 * math.pi * 24.3e9, 300.0, 5.0
+    c = q / (w0 * r)
+    w = 2 * math.pi * wide
+    tank = 1 / (1 / r + 1j * w * c + 1 / (1j * w / (w0 ** 2 * c)))
+    assert model.peak(wide, tank) == pytest.approx(24.3e9, abs=0.05e9)
+
+
+def test_peak_at_the_end_of_the_sweep_fails():
+    with pytest.raises(model.ModelError):
+        model.peak(F, F / F[0])
+    with pytest.raises(model.ModelError):
+        model.peak(F, F[::-1])
+
+
+def test_flatness_over_the_band():
+    assert model.flatness_db(F, np.full(F.shape, 0.8 + 0j), 22e9, 26e9) == pytest.approx(0, abs=1e-12)
+    # a magnitude linear in f, read at the band's edges
+    assert model.flatness_db(F, F / 24e9, 22e9, 26e9) == pytest.approx(20 * math.log10(26 / 22), abs=1e-9)
+
+
+def test_sensitivity_of_a_gain_that_goes_with_the_cube_of_the_current():
+    currents = (100e-6 / 1.05, 100e-6 * 1.05)
+    gains = [20 * math.log10(current ** 3) for current in currents]
+    assert model.sensitivity(gains, currents) == pytest.approx(3.0, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.sensitivity(gains, currents[::-1])
+
+
+def test_stage_deck_reads_the_gain_codes_at_the_judged_current_alone():
+    deck = blocks.stage_deck("", "cells.spice", "blocks.sp", 2, [1e-4, 1.05e-4, 1.1e-4], 1)
+    assert all(f"short_i1_g{code}.dat" in deck and f"tank_i1_g{code}.dat" in deck for code in blocks.GAIN_CODES)
+    assert "short_i0_g000.dat" in deck and "short_i2_g000.dat" in deck and "short_i0_g100.dat" not in deck
+    # the gate injection of the wide run is off again before the tank and the noise
+    assert deck.index("wide_gate.dat") < deck.index("alterparam gi = 0") < deck.index("wide_tank.dat")
+    assert deck.index("wide_tank.dat") < deck.index("noise v(")

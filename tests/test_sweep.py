@@ -34,3 +34,49 @@ def test_parse_needs_the_reference():
     assert sweep.parse("s21_reference = 3.5\ngain_reference = 14.1\n")["s21_reference"] == 3.5
     with pytest.raises(RuntimeError):
         sweep.parse("gain_reference = 14.1\n")
+
+
+def band_found(centre, low, high, trim=4):
+    return {f"gain_t{trim}_g000": centre, f"gain_t{trim}_g000_22ghz": low, f"gain_t{trim}_g000_26ghz": high}
+
+
+def test_band_is_the_lower_edge_against_the_centre_in_both_orders():
+    assert sweep.band(band_found(15.0, 12.0, 13.5), 4) == pytest.approx(-3.0)
+    assert sweep.band(band_found(15.0, 13.5, 12.0), 4) == pytest.approx(-3.0)
+    assert sweep.band(band_found(10.0, 11.0, 12.5), 4) == pytest.approx(1.0)
+
+
+def test_band_reads_the_echoed_lines_of_the_code_asked():
+    text = ("gain_t4_g000 = 14.2\ngain_t4_g000_22ghz = 12.7\ngain_t4_g000_26ghz = 13.1\n"
+            "gain_t5_g000 = 15.0\ngain_t5_g000_22ghz = 9.0\ngain_t5_g000_26ghz = 10.0\n")
+    found = sweep.values(text)
+    assert sweep.band(found, 4) == pytest.approx(-1.5)
+    assert sweep.band(found, 5) == pytest.approx(-6.0)
+
+
+@pytest.mark.parametrize("found", [
+    {"gain_t4_g000": 14.0, "gain_t4_g000_22ghz": 12.0},
+    {"gain_t4_g000_22ghz": 12.0, "gain_t4_g000_26ghz": 12.0},
+    band_found(14.0, 12.0, 13.0, trim=5),
+    band_found(14.0, float("nan"), 13.0),
+    band_found(float("inf"), 12.0, 13.0),
+])
+def test_band_missing_or_garbled_fails(found):
+    with pytest.raises(RuntimeError):
+        sweep.band(found, 4)
+
+
+def test_band_analysis_only_when_asked():
+    plain = sweep.control(27, 1.2, trims=[3, 9], gains=("000",), noise=False, tester=True)
+    assert plain == sweep.control(27, 1.2, trims=[3, 9], gains=("000",), noise=False, tester=True, band=False)
+    assert "22ghz" not in plain and plain.count("\nac ") == 3
+
+    lines = sweep.control(125, 1.08, trims=[3, 9], band=True).splitlines()
+    sweeps = [index for index, line in enumerate(lines) if line == "ac lin 3 22000000000.0 26000000000.0"]
+    assert len(sweeps) == 2
+    for trim, index in zip((3, 9), sweeps):
+        # after the code's own settings and its noise run, before the next code is set
+        assert lines.index(f'echo "onoise_t{trim} = $&n"') < index
+        assert lines[index + 2:index + 6] == ["let edge = g[0]", f'echo "gain_t{trim}_g000_22ghz = $&edge"',
+                                              "let edge = g[2]", f'echo "gain_t{trim}_g000_26ghz = $&edge"']
+        assert lines[index + 6] == "alterparam t0 = " + str(sweep.bits(trim)[0])

@@ -12,9 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from vga24 import measure, spice, sweep
+from vga24 import measure, noise, spice, sweep
 
 FREQUENCIES = (18e9, 30e9, 25)  # ac lin points, start, stop: 0.5 GHz apart
+# the gate loops and the tanks at the judged current, wide enough for either to peak inside
+WIDE = (10e9, 70e9, 121)
 GAIN_CODES = sweep.GAIN_CODES
 CODES = tuple(range(16))
 GATE_SWEEP = (-1.4, 1.4, 0.01)  # differential DC gate voltage, V: each gate from about vss upwards
@@ -53,8 +55,8 @@ def _top(header, netlist, macro, source, extra):
     return f"* vga24 block bench\n{header}.include {netlist}\n{fixture}{extra}"
 
 
-def _ac(name, vectors):
-    lines = [f"ac lin {FREQUENCIES[2]} {FREQUENCIES[0]} {FREQUENCIES[1]}"]
+def _ac(name, vectors, span=FREQUENCIES):
+    lines = [f"ac lin {span[2]} {span[0]} {span[1]}"]
     lines += [f"let {key} = {expression}" for key, expression in vectors.items()]
     lines.append(f"wrdata {name}.dat " + " ".join(vectors))
     return lines
@@ -107,12 +109,19 @@ def _diff(pair):
     return f"v({pair[0]}) - v({pair[1]})"
 
 
+def stage_codes(stage, index, judged):
+    """Gain codes read at the index-th current: every code of stage 2 at the judged one."""
+    return GAIN_CODES if stage == 2 and index == judged else ("000",)
+
+
 def stage_deck(header, netlist, macro, stage, irefs, judged):
-    """Small-signal terms of one stage at every current of irefs, and its noise at irefs[judged]."""
+    """Small-signal terms of one stage at every current of irefs (stage 2's gain codes at
+    irefs[judged] alone), then at irefs[judged] the impedance at its cascode gates and its
+    tank over a wide span, and its noise."""
     ports = PORTS[stage]
     (gp, gn), (op, on), (cp, cn) = ports["gates"], ports["outs"], ports["cas"]
     extra = f"""
-.param ib=100u sc=0 plain=0 inj=0 src=1 force=0 fg=0
+.param ib=100u sc=0 plain=0 inj=0 src=1 force=0 fg=0 gi=0
 ibias 0 xdut.iref dc {{ib}}
 * the stage's gates forced, differentially, through capacitors that leave the operating
 * point alone: fg=1 drives them with 1 V, fg=0 holds them at AC ground
@@ -135,26 +144,36 @@ rpln {cn} {ports['line']} {{plain > 0.5 ? 1m : 1T}}
 * differential injection at the outputs, +1 into p and -1 into n
 iinjp 0 {op} dc 0 ac {{inj}}
 iinjn {on} 0 dc 0 ac {{inj}}
+* differential injection at the cascode gates
+igatep 0 {cp} dc 0 ac {{gi}}
+igaten {cn} 0 dc 0 ac {{gi}}
 """
     short = {"isc": "(i(vscp) - i(vscn)) / 2", "vg": _diff(ports["gates"])}
-    lines = [".control", "set noaskquit", "set wr_vecnames", "set wr_singlescale"]
-    codes = GAIN_CODES if stage == 2 else ("000",)
+    tank = {"zt": _diff(ports["next"]), "zp": _diff(ports["outs"])}
     quiet = {"g1": 0, "g2": 0, "g3": 0}
+    shorted = {"force": 1, "fg": 1, "sc": 1, "inj": 0, "src": 0}
+    injected = {"force": 1, "fg": 0, "sc": 0, "plain": 0, "inj": 1, "src": 0}
+    lines = [".control", "set noaskquit", "set wr_vecnames", "set wr_singlescale"]
     for index, current in enumerate(irefs):
         base = {"ib": f"{current:.6e}"}
+        codes = stage_codes(stage, index, judged)
         for code in codes:
             gain = {f"g{k + 1}": int(c) for k, c in enumerate(code)}
-            lines += _set({**base, **gain, "force": 1, "fg": 1, "sc": 1, "plain": 0, "inj": 0, "src": 0})
+            lines += _set({**base, **gain, **shorted, "plain": 0})
             lines += _ac(f"short_i{index}_g{code}", short)
-        lines += _set({**base, **quiet, "force": 1, "fg": 1, "sc": 1, "plain": 1, "inj": 0, "src": 0})
+        lines += _set({**base, **quiet, **shorted, "plain": 1})
         lines += _ac(f"plain_i{index}", short)
         for code in codes:
             gain = {f"g{k + 1}": int(c) for k, c in enumerate(code)}
-            lines += _set({**base, **gain, "force": 1, "fg": 0, "sc": 0, "plain": 0, "inj": 1, "src": 0})
-            lines += _ac(f"tank_i{index}_g{code}", {"zt": _diff(ports["next"]), "zp": _diff(ports["outs"])})
+            lines += _set({**base, **gain, **injected})
+            lines += _ac(f"tank_i{index}_g{code}", tank)
         lines += _set({**base, **quiet, "force": 0, "fg": 0, "sc": 0, "plain": 0, "inj": 0, "src": 1})
         lines += _ac(f"input_i{index}", {"vg": _diff(ports["gates"]), "vpin": "v(inp) - v(inn)",
                                          "vemf": "v(srcd)"})
+    base = {"ib": f"{irefs[judged]:.6e}", **quiet}
+    lines += _set({**base, "force": 1, "fg": 0, "sc": 1, "plain": 0, "inj": 0, "src": 0, "gi": 1})
+    lines += _ac("wide_gate", {"zg": f"({_diff(ports['cas'])}) / 2"}, WIDE)
+    lines += _set({**base, **injected, "gi": 0}) + _ac("wide_tank", tank, WIDE)
     lines += _set({"ib": f"{irefs[judged]:.6e}", "force": 0, "fg": 0, "sc": 0, "plain": 0, "inj": 0, "src": 1})
     lines += [f"noise v({ports['next'][0]},{ports['next'][1]}) vsrc lin 1 {sweep.FREQUENCY} {sweep.FREQUENCY} 1",
               "print all"]
@@ -239,15 +258,10 @@ def elements(macro_text, core_text):
 def stage_noise(text, owner, stage):
     """Output noise density (V^2/Hz) from the stage's own elements, from a 'print all' of the
     noise1 plot. Only the totals of each element are summed; its named parts are not."""
-    found = {m[1].lower(): float(m[2]) for m in re.finditer(r"(?m)^onoise_(\S+) = (\S+)\s*$", text)}
-    total = found.pop("spectrum", None)
-    if total is None or not found:
-        raise BlockError("the noise run printed no onoise_spectrum or no contributions")
-    # a part is named after its element's total with a suffix: x1.nsg13_lv_nmos_idid
-    totals = {name: value for name, value in found.items()
-              if not any(name[:cut] in found for cut in range(len(name)) if name[cut] == "_")}
-    if not np.isclose(sum(v * v for v in totals.values()), total * total, rtol=1e-3, atol=0):
-        raise BlockError("the noise contributions do not add up to onoise_spectrum")
+    try:
+        _, totals = noise.contributions(text)
+    except noise.NoiseError as error:
+        raise BlockError(str(error)) from None
     summed, seen = 0.0, 0
     for name, value in totals.items():
         path = name.split(".", 1)[1] if "." in name else name
@@ -266,19 +280,19 @@ def read_ac(folder, name):
     return {key: record.complex(key) for key in record.vectors}, record.scale
 
 
-def parse_stage(folder, stage, irefs, text, owner):
+def parse_stage(folder, stage, irefs, text, owner, judged=0):
     """The stage's terms at every current, per side of the differential pair: f; gm, the
     short-circuit transconductance with the cascode gates tied to their line; gm_code,
     the same with the gate coils in place, by gain code; z_code, the transfer impedance
     from the outputs to the next node, by gain code; z_port_code, the impedance at the
-    outputs; h_in, gate over pin
-    voltage, and h_src, pin voltage over source EMF, in operation. Then the stage's own
-    noise density at its next node at the judged current."""
-    codes = GAIN_CODES if stage == 2 else ("000",)
+    outputs; h_in, gate over pin voltage, and h_src, pin voltage over source EMF, in
+    operation. Stage 2 has every gain code at irefs[judged] and code 000 elsewhere. Then
+    the stage's own noise density at its next node at the judged current."""
     terms = []
     for index, _ in enumerate(irefs):
         def gm(values):
             return 2 * values["isc"] / values["vg"]
+        codes = stage_codes(stage, index, judged)
         shorts = {code: read_ac(folder, f"short_i{index}_g{code}")[0] for code in codes}
         plain, frequency = read_ac(folder, f"plain_i{index}")
         tanks = {code: read_ac(folder, f"tank_i{index}_g{code}")[0] for code in codes}
@@ -293,6 +307,14 @@ def parse_stage(folder, stage, irefs, text, owner):
             "h_src": inputs["vpin"] / inputs["vemf"],
         })
     return terms, stage_noise(text, owner, stage)
+
+
+def parse_wide(folder):
+    """{f, gate, z} over the wide span at the judged current and code 000, per side: the
+    impedance at the cascode gates with the outputs shorted, and the transfer impedance."""
+    gate, frequency = read_ac(folder, "wide_gate")
+    tank, _ = read_ac(folder, "wide_tank")
+    return {"f": frequency, "gate": gate["zg"], "z": tank["zt"] / 2}
 
 
 def parse_large_signal(folder, text):

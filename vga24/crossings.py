@@ -6,6 +6,7 @@ import datetime
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from vga24 import spice
@@ -100,7 +101,9 @@ def main(argv=None):
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], cwd=spice.ROOT,
                            capture_output=True, text=True).stdout.strip()
     source = f"commit {commit}" + (" with uncommitted changes to cells or benches" if dirty else "")
-    results = {crossing[0]: measure(root, crossing) for crossing in CROSSINGS}
+    # one thread a crossing, each running its testbenches in turn on one core
+    with ThreadPoolExecutor(len(CROSSINGS)) as pool:
+        results = dict(zip((crossing[0] for crossing in CROSSINGS), pool.map(lambda crossing: measure(root, crossing), CROSSINGS)))
     text = CROSSINGS_DOC.format(
         run=f"``make crossings`` on {datetime.date.today().isoformat()}, {source}, with the core extracted from its layout",
         table=table(results))

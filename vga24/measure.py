@@ -17,6 +17,8 @@ T0 = 290.0
 NS = 1e-9
 FINAL_WINDOW = 20 * NS
 SETTLE_DB = 1.0
+OFF_WINDOW = 1 * NS
+OFF_FLOOR_DB = -200.0
 POINTS_PER_PERIOD = 32
 KICK_STEP = 1e-12
 SMOOTHING = 0.7 * NS
@@ -209,6 +211,44 @@ def settle(path, output, inp, release_ns, freq):
     record = read_wrdata(path)
     figures = envelope_settling(record.scale, record.real(output), record.real(inp), release_ns * NS, freq)
     return figures["settle_ns"], figures["gain_db"]
+
+
+def envelope_off(time, output, release, freq, window=OFF_WINDOW):
+    """off_db: the highest output envelope in the window that ends at release over the mean
+    envelope of the record's last 20 ns, in dB (time, release and window in seconds)."""
+    time = np.asarray(time, float)
+    period = 1.0 / freq
+    centres, amplitude = envelope(time, output, freq)
+
+    # one-period boxcars that lie wholly inside the window before release
+    inside = (centres >= release - window + period / 2) & (centres <= release - period / 2)
+    if release - window < time[0] or not inside.any():
+        raise MeasureError(f"the record from {time[0] / NS:.4g} ns holds no {window / NS:g} ns window "
+                           f"before the release at {release / NS:.4g} ns")
+    steps = np.diff(time)[(time[1:] > release - window) & (time[:-1] < release)]
+    if np.max(steps) > period / 8:
+        raise MeasureError(f"time step {np.max(steps) / 1e-12:.3g} ps before release "
+                           f"exceeds an eighth of the tone period")
+    end = centres[-1]
+    if end - FINAL_WINDOW < release:
+        raise MeasureError(f"record ends {(end - release) / NS:.4g} ns after release, "
+                           f"the 20 ns final window must follow it")
+
+    final = float(np.mean(amplitude[centres >= end - FINAL_WINDOW]))
+    if not final > 0:
+        raise MeasureError("final envelope is zero")
+    asleep = float(np.max(amplitude[inside]))
+
+    # an output that is exactly zero is held at the floor, so the figure stays a number
+    if asleep <= final * 10 ** (OFF_FLOOR_DB / 20):
+        return OFF_FLOOR_DB
+    return 20 * math.log10(asleep / final)
+
+
+def off(path, output, release_ns, freq):
+    """off_db from a wrdata transient file, the release time in ns."""
+    record = read_wrdata(path)
+    return envelope_off(record.scale, record.real(output), release_ns * NS, freq)
 
 
 def mu(s11, s12, s21, s22):

@@ -161,6 +161,36 @@ def nf_db(*args, **options):
     return 10 * math.log10(noise_factor(*args, **options))
 
 
+def peak(f, values):
+    """Frequency where abs(values) peaks, refined by a parabola through the highest sample and
+    its neighbours. A peak at either end of the sweep raises."""
+    f, magnitude = np.asarray(f, dtype=float), np.abs(np.asarray(values))
+    if f.shape != magnitude.shape or len(f) < 3 or not np.all(np.isfinite(magnitude)):
+        raise ModelError("a peak needs one finite value per frequency")
+    k = int(np.argmax(magnitude))
+    if k in (0, len(f) - 1):
+        raise ModelError(f"the peak lies at the end of the sweep ({f[k] / 1e9:.4g} GHz)")
+    low, middle, high = magnitude[k - 1:k + 2]
+    offset = 0.5 * (low - high) / (low - 2 * middle + high)
+    return float(f[k] + offset * (f[k + 1] - f[k - 1]) / 2)
+
+
+def flatness_db(f, values, low, high):
+    """Spread in dB of abs(values) from low to high, the ends included."""
+    f = np.asarray(f, dtype=float)
+    inside = [freq for freq in f if low < freq < high]
+    levels = [20 * math.log10(abs(at(f, values, freq))) for freq in [low, *inside, high]]
+    return max(levels) - min(levels)
+
+
+def sensitivity(gains_db, currents):
+    """Gain change in dB per dB of stage current between two currents."""
+    (low, high), (below, above) = gains_db, currents
+    if not (below > 0 and above > below):
+        raise ModelError(f"the currents must rise and be positive: {below}, {above}")
+    return (high - low) / (20 * math.log10(above / below))
+
+
 def describing_gain(vd, current, amplitude, points=720):
     """Fundamental of current(amplitude cos theta) over amplitude, the quasi-static
     describing function of a DC transfer curve (about its value at zero)."""

@@ -117,9 +117,7 @@ def tt_trim_code(folder):
     folder = Path(folder, "reference")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(spice.cells())
-    deck = sweep.deck(spice.header(), "cells.spice", 27, 1.2, trims=[])
-    found = sweep.parse(spice.run(deck, folder, name="reference"))
-    return trim.choose(found["s21_reference"], trim.load_table(TABLE))
+    return sweep.trim_code(folder, spice.header(), "cells.spice", 27, 1.2)[0]
 
 
 def signoff_bench(bench, folder, reuse):

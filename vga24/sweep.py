@@ -4,13 +4,19 @@ The reference point (27 C, 1.2 V) and the judged point share one session, so tha
 both see the same die, mismatch draw included.
 """
 
+import math
 import re
+from pathlib import Path
 
-from vga24 import spice
+from vga24 import spice, trim
 
 REFERENCE_CODE = 6
 GAIN_CODES = ("000", "100", "110", "111")
 FREQUENCY = 24e9
+TABLE = Path(__file__).resolve().parent.parent / "data" / "trim_table.csv"
+# values that show two runs simulate one die
+DIE = ("s21_reference", "die_iref", "die_drain")
+BAND_EDGES = (22e9, 26e9)
 
 SOURCE = "vsrc srcd 0 dc 0 ac {1-sp}"
 
@@ -82,10 +88,11 @@ def signature():
         'echo "die_iref = $&die_iref"', 'echo "die_drain = $&die_drain"']
 
 
-def control(temp, vdd, trims=range(16), gains=GAIN_CODES, noise=True, tester=False):
+def control(temp, vdd, trims=range(16), gains=GAIN_CODES, noise=True, tester=False, band=False):
     """Control lines: the tester's S21 and the pin gain at the reference code at 27 C and 1.2 V,
     then the pin gain of every trim and gain code (and noise at maximum gain) at temp and vdd,
-    and with tester the S21 of every trim code there too."""
+    with tester the S21 of every trim code there too, and with band the pin gain at the band
+    edges at maximum gain."""
     lines = [".control", "set noaskquit"]
     lines += settings(REFERENCE_CODE, "000", 1) + [f"sp lin 1 {FREQUENCY} {FREQUENCY}",
                                                "let s21 = db(s_2_1)", 'echo "s21_reference = $&s21"']
@@ -107,6 +114,12 @@ def control(temp, vdd, trims=range(16), gains=GAIN_CODES, noise=True, tester=Fal
                 lines += ["let e = mag(v(outp) - v(outn))", f'echo "emf_t{trim} = $&e"',
                           f"noise v(outp,outn) vsrc lin 1 {FREQUENCY} {FREQUENCY}",
                           "let n = onoise_spectrum", f'echo "onoise_t{trim} = $&n"']
+            # ngspice 45 gives a single point for lin 2, so the edges are the ends of lin 3
+            if band and gain == "000":
+                lines += [f"ac lin 3 {BAND_EDGES[0]} {BAND_EDGES[1]}",
+                          "let g = db(v(outp) - v(outn)) - db(v(inp) - v(inn))"]
+                for index, edge in zip((0, 2), BAND_EDGES):
+                    lines += [f"let edge = g[{index}]", f'echo "{edge_name(trim, edge)} = $&edge"']
     lines += ["quit", ".endc"]
     return "\n".join(lines) + "\n"
 
@@ -140,3 +153,44 @@ def parse(text):
 
 def gains(found, trim):
     return [found[f"gain_t{trim}_g{code}"] for code in GAIN_CODES]
+
+
+def edge_name(trim, freq):
+    return f"gain_t{trim}_g000_{freq / 1e9:g}ghz"
+
+
+def band(found, trim):
+    """The lower of the band-edge gains minus the 24 GHz gain, code 000, in dB."""
+    names = [f"gain_t{trim}_g000"] + [edge_name(trim, edge) for edge in BAND_EDGES]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RuntimeError(f"the sweep printed no {', '.join(missing)}")
+    centre, *edges = (found[name] for name in names)
+    if not all(math.isfinite(value) for value in (centre, *edges)):
+        raise RuntimeError(f"trim code {trim}: gains {centre} and {edges} dB are not all finite")
+    return min(edges) - centre
+
+
+def trim_code(folder, header, netlist, temp, vdd):
+    """The tester's measurement at 27 C and 1.2 V and the code that the procedure returns for it."""
+    reference = parse(spice.run(deck(header, netlist, temp, vdd, trims=[]), folder, name="reference"))
+    return trim.choose(reference["s21_reference"], trim.load_table(TABLE)), reference
+
+
+def same_die(found, reference):
+    """Fails unless a later run printed the reference's die signature exactly."""
+    for name in DIE:
+        if found.get(name) != reference[name]:
+            raise RuntimeError(f"the judged run is not the measured die: {name} {found.get(name)} "
+                               f"against {reference[name]}")
+
+
+def trimmed(folder, header, netlist, temp, vdd, trims=(), **options):
+    """The procedure's code for this die, then a second run of the sweep at that code (and at
+    trims) at temp and vdd. The second run simulates only the codes it needs, which is far
+    shorter than one session over every code, and it must print the same die signature."""
+    code, reference = trim_code(folder, header, netlist, temp, vdd)
+    judged = sorted({code, *trims})
+    found = parse(spice.run(deck(header, netlist, temp, vdd, trims=judged, **options), folder, name="judged"))
+    same_die(found, reference)
+    return code, found
