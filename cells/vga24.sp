@@ -33,8 +33,9 @@ xrg2n vbias2 in2n vss rppd w=0.5u l=19u b=0
 * stage 1 load tanks
 * 0.22 nH with the stage-2 input and the drawn wiring centres the tank at 24 GHz, so
 * the value follows the extraction. the 270 ohm rppd shunt is nearly flat over
-* temperature. with the gate coils' gain the stage needs no rsil slope of its own, and
-* the stage-2 shunt alone holds the held gain at ss within 0.5 dB from -40 to 125 C
+* temperature. with the input coils in, an rsil shunt here left the ss part 3 to 4 dB
+* higher at 125 C than at -40 C at a held code, and with rppd the stage-2 rsil shunt alone
+* holds it within 0.5 dB
 xlload1p vdd out1p vss coil l=222p
 xlload1n vdd out1n vss coil l=222p
 xrload1p vdd out1p vss rppd w=2u l=1.8u b=0

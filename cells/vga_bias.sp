@@ -5,8 +5,8 @@ xpdinvp pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpdinvn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * constant-gm core
-* the pair has the CS devices' length and xn1 runs at their density (about 29 uA/um),
-* so the CS gm follows 1/R. R is all rppd, the resistor with the least process spread
+* the pair has the CS devices' length and xn1 runs near their density (about 28 uA/um
+* against 38 uA/um in the CS devices on the extraction), so the CS gm follows 1/R. R is all rppd, the resistor with the least process spread
 * (10%), because the stage current goes as 1/R^2 and the gain as about the cube of
 * the current. the load tanks' rsil shunts take the temperature slope instead.
 * the core runs four times the current that it needs, in four times the area, to cut the

@@ -1,8 +1,8 @@
 .subckt vga_mirror iref vcas1 vcas2 pd vdd vss
 
 * master replica
-* one CS finger inside each stage's array, so each CS device runs at 20 times a
-* replica finger's current. the diode drain sits at its VGS, near 0.6 V, which is
+* one CS finger inside each stage's array, and iref splits between the two, so the
+* stage-1 CS devices run near 40 and the stage-2 ones near 32 times a replica's current. the diode drain sits at its VGS, near 0.6 V, which is
 * close to the CS drains' vdd minus one cascode VGS at tt
 xrep1 iref iref vss vss sg13_lv_nmos w=2u l=0.13u
 xrep2 iref iref vss vss sg13_lv_nmos w=2u l=0.13u

@@ -1,7 +1,8 @@
 .subckt vga_stage1 inp inn outp outn casp casn dp dn vss
 
 * common-source pair
-* 2.3 mA per side at trim 6, 29 uA/um, gm near 20 mS. 2 um fingers, the replica's own
+* about 3.1 mA per side at trim 6 on the extraction (38 uA/um), 15 mS of short-circuit gm
+* at 24 GHz. 2 um fingers, the replica's own
 xcsp dp inp vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 xcsn dn inn vss vss sg13_lv_nmos w=80u l=0.13u ng=40
 

@@ -1,7 +1,7 @@
 .subckt vga_stage2 inp inn outp outn casp casn dp dn gain1 gain2 gain3 vcas pd vdd vss
 
 * common-source pair
-* the stage-1 density in 32 fingers, 1.8 mA per side at trim 6
+* the stage-1 density in 32 fingers, about 2.45 mA per side at trim 6 on the extraction
 xcsp dp inp vss vss sg13_lv_nmos w=64u l=0.13u ng=32
 xcsn dn inn vss vss sg13_lv_nmos w=64u l=0.13u ng=32
 
@@ -16,10 +16,12 @@ xneup dn inp cap_cmim w=4u l=4u
 xneun dp inn cap_cmim w=4u l=4u
 
 * dump cascodes, drains at vdd
-* 10 um units of two fingers. 4, 10 and 28 units (0.6, 1.6 and 4.4 signal-cascode
-* widths) give about 16.5 dB of range at 24 GHz. each off unit still loads the CS
-* drain with about 6 fF, so the total is held near 6.5 widths. p and n units share each gate node,
-* where the differential signal cancels
+* 5 um units of two fingers. 4, 12 and 28 units per side (0.31, 0.94 and 2.19
+* signal-cascode widths) give 17.2 dB of range at tt and 16.5 dB at ss_hot at 24 GHz.
+* an off dump still loads the CS drain with about 0.6 fF per um, which the boost does not
+* recover, so the total is held at 3.4 widths, half the landed first core's. the row of
+* narrow units spans the stage-2 array, whose ports it must clear. p and n units share each
+* gate node, where the differential signal cancels
 xdump1p0 vdd dg1 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
 xdump1p1 vdd dg1 dp vss sg13_lv_nmos w=5u l=0.13u ng=2
 xdump1p2 vdd dg1 dp vss sg13_lv_nmos w=5u l=0.13u ng=2

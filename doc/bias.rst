@@ -4,7 +4,7 @@ Bias, trim and power-down
 Reference
 ---------
 vga_bias is a beta-multiplier constant-gm reference whose NMOS pair has the CS devices' length
-(0.13 um), with a ratio K of 8. Its diode device runs at the CS density, so the gm of a CS device
+(0.13 um), with a ratio K of 8. Its diode device runs near the CS density (about 28 against 38 uA/um), so the gm of a CS device
 biased from iref follows 1/R. R is all rppd, the kit's resistor with the least process spread
 (234 to 286 ohm per square between the bcs and wcs corners, against 1020 to 1700 for rhigh). The
 stage current goes as 1/R^2 and the boosted gain as about the cube of the stage current, so R
@@ -15,7 +15,7 @@ temperature through the reference but spread the gain at code 6 from 7.4 dB (ss,
 (ff, bcs), beyond what 15 trim steps of at most 0.6 dB span. A long-channel pair with rsil in R
 was tried on the block testbench, and no blend gave both ends of the gm curve.
 
-A cascode on the K-side devices, biased by a small branch of three PMOS units into a resistor
+A cascode on the K-side devices, biased by a small branch of twelve PMOS units into a resistor
 and a diode, keeps their drain from following vdd. A current from vdd into R, cut in
 power-down, more than cancels the rise of the 0.5 um PMOS output units with vdd, so iref falls
 about 5% from 1.08 to 1.32 V at tt. The CS drains sit one cascode VGS below vdd, so their gm

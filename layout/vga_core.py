@@ -292,7 +292,8 @@ def dump_row(base, straps):
     order = sum(reversed(halves), []) + [k for k, n in enumerate(DUMP_UNITS, 1) for _ in range(n % 2)] + sum(halves, [])
     gates = fingers * len(order)
     x0 = -dump_half()
-    y = base + 0.5
+    # fingers under 5 um sit higher, so the gate tracks keep clear of the control channels
+    y = base + 0.5 + max(0.0, 5.0 - finger)
     columns, centres = strip(x0, y, finger, gates, cell=cell)
     end = columns[-1] + 0.15
     bar = y + finger + 0.51
@@ -301,7 +302,7 @@ def dump_row(base, straps):
 
     for i, c in enumerate(columns):
         if i % 2:
-            box("metal1", c - 0.105, y - 0.5, c + 0.105, y + finger - 0.02, cell)
+            box("metal1", c - 0.105, base, c + 0.105, y + finger - 0.02, cell)
         else:
             box("metal1", c - 0.105, y + 0.02, c + 0.105, supply + 0.1, cell)
     for unit, group in enumerate(order):
