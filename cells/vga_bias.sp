@@ -34,7 +34,8 @@ xswc vc pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xrc vc nr vss rhigh w=2u l=30u b=0
 
 * output
-* 44 units at code 0, so a trim unit is 1.7 to 2.3% of iref and a step stays near 0.6 dB
+* 40 units at code 0, so a trim unit is 1.8 to 2.5% of iref and a step stays near 0.6 dB.
+* 44 left one mismatch sample in twelve, 4.7 dB hotter than tt, with no code under 15.5 dB
 xpo0 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo1 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo2 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
@@ -75,10 +76,6 @@ xpo36 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo37 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo38 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 xpo39 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-xpo40 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-xpo41 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-xpo42 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-xpo43 iref vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
 
 * start-up
 * st is pulled up and held low by the sense device once xn1 carries current.
