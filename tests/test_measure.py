@@ -486,6 +486,19 @@ def test_mixed_mu_worst_in_both_orders(tmp_path):
     assert found["mu_cm_min"] == pytest.approx(1 / 0.49, rel=1e-5)
 
 
+def test_mixed_mu_above_a_frequency(tmp_path):
+    freqs = np.array([1e9, 2e9, 20e9, 40e9])
+    path = four_port_file(tmp_path / "stab_a.dat", freqs, np.array([0.9, 0.5, 0.6, 0.5]),
+                          np.array([0.5, 0.8, 0.5, 0.7]))
+    found = figures(run_cli("mu", "--mixed", path, "--above", "3"))
+    assert found == pytest.approx({"mu_min": 1 / 0.81, "mu_freq_ghz": 1.0, "mu_cm_min": 1 / 0.64,
+                                   "mu_cm_freq_ghz": 2.0, "mu_above_3ghz_min": 1 / 0.36,
+                                   "mu_above_3ghz_freq_ghz": 20.0, "mu_cm_above_3ghz_min": 1 / 0.49,
+                                   "mu_cm_above_3ghz_freq_ghz": 40.0}, rel=1e-5)
+    with pytest.raises(measure.MeasureError, match="no frequency"):
+        measure.mixed_mu_worst([measure.read_wrdata(path)], above=50e9)
+
+
 def test_mixed_mu_bad_input_fails(tmp_path):
     freqs = np.array([1e9, 2e9])
     path = four_port_file(tmp_path / "full.dat", freqs, 0.5, 0.5)

@@ -259,8 +259,9 @@ def mu(s11, s12, s21, s22):
         return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
 
 
-def least_mu(records, matrices):
-    """Least mu over every frequency of every record, from 2x2 S-parameters of shape (n, 2, 2).
+def least_mu(records, matrices, above=0.0):
+    """Least mu over every frequency from `above` (Hz) up of every record, from 2x2 S-parameters
+    of shape (n, 2, 2).
 
     Returns (mu_min, frequency in Hz, record index).
     """
@@ -269,6 +270,9 @@ def least_mu(records, matrices):
         values = mu(matrix[:, 0, 0], matrix[:, 0, 1], matrix[:, 1, 0], matrix[:, 1, 1])
         if np.any(np.isnan(values)):
             raise MeasureError(f"{record.path}: mu is undefined at some frequency")
+        values = np.where(record.scale >= above, values, np.inf)
+        if not np.any(np.isfinite(values)):
+            raise MeasureError(f"{record.path}: no frequency at or above {above / 1e9:g} GHz")
         point = int(np.argmin(values))
         if worst is None or values[point] < worst[0]:
             worst = (float(values[point]), float(record.scale[point]), index)
@@ -301,16 +305,16 @@ def mixed_mode(single):
     return mixed[..., :2, :2], mixed[..., 2:, 2:]
 
 
-def mu_worst(records):
+def mu_worst(records, above=0.0):
     """Least mu of two-port records: (mu_min, frequency in Hz, record index)."""
-    return least_mu(records, [s_matrix(record, 2) for record in records])
+    return least_mu(records, [s_matrix(record, 2) for record in records], above)
 
 
-def mixed_mu_worst(records):
+def mixed_mu_worst(records, above=0.0):
     """Least differential and common-mode mu of four-port records, each as least_mu returns it."""
     modes = [mixed_mode(s_matrix(record, 4)) for record in records]
-    return {"differential": least_mu(records, [sdd for sdd, _ in modes]),
-            "common": least_mu(records, [scc for _, scc in modes])}
+    return {"differential": least_mu(records, [sdd for sdd, _ in modes], above),
+            "common": least_mu(records, [scc for _, scc in modes], above)}
 
 
 def kick_ringing(time, signal, kick):
@@ -451,6 +455,8 @@ def main(argv=None):
     command.add_argument("files", nargs="+", help="files or wildcard patterns")
     command.add_argument("--mixed", action="store_true",
                          help="single-ended four-ports (inp, inn, outp, outn), judged in both modes")
+    command.add_argument("--above", type=float, action="append", default=[],
+                         help="also the least mu from this frequency in GHz up, as NAME_above_GHZ figures")
 
     command = commands.add_parser("growth", parents=[common], help="ringing growth and decay after current kicks")
     command.add_argument("files", nargs="+", help="files or wildcard patterns, each holding every kick")
@@ -476,11 +482,14 @@ def main(argv=None):
             figures = {"settle_ns": settle_ns, "gain_db": gain_db}
         elif args.command == "mu":
             records = [read_wrdata(path) for path in _paths(args.files, args.folder)]
-            if args.mixed:
-                found = mixed_mu_worst(records)
-                worsts = {"mu": found["differential"], "mu_cm": found["common"]}
-            else:
-                worsts = {"mu": mu_worst(records)}
+            worsts = {}
+            for above in [0.0] + args.above:
+                suffix = f"_above_{above:g}ghz" if above else ""
+                if args.mixed:
+                    found = mixed_mu_worst(records, above * 1e9)
+                    worsts.update({f"mu{suffix}": found["differential"], f"mu_cm{suffix}": found["common"]})
+                else:
+                    worsts[f"mu{suffix}"] = mu_worst(records, above * 1e9)
             figures = {}
             for name, (worst, freq, index) in worsts.items():
                 figures.update({f"{name}_min": worst, f"{name}_freq_ghz": freq / 1e9})
