@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it, working
-concrete cases by hand calculation and small half-circuit models. No ngspice run was made
-in the review. The table keeps each finding, the fix taken into the design or the reason
-for none, the run that covers it and its state. A second set of cases, found by reading the
-plan, follows, then the findings measured on the first cut and the review of the revised
-plan. "Open" means the covering run exists and the row is on the pending list.
+The plan was read independently, three times, against the specification alone, working
+concrete cases by hand calculation and small half-circuit models. No ngspice run was made in
+those readings. The table keeps each finding, the fix taken into the design or the reason for
+none, the run that covers it and its state. A second set of cases, found by reading the plan,
+follows, then the findings measured on the first cut, the reading of the revised plan, the
+findings measured on the landed core and the reading of the plan for broadband stages, and
+last the budgets against the present figures. "Open" means the covering run exists and the
+row is on the pending list.
 
 Findings
 --------
@@ -30,7 +32,7 @@ Findings
    * - R2
      - A dump gate fed from vdump through a switch of hundreds of ohm follows the source at 24 GHz and the range falls to 11 to 13 dB.
      - serious
-     - Each dump gate node is shared by the p and n dump devices, so the differential signal cancels there, and a PMOS pass of 10 to 40 um feeds it.
+     - Each dump gate node is shared by the p and n dump devices, so the differential signal cancels there, and a PMOS pass of 12, 24 and 60 um (widest dump) feeds it.
      - gain_range row, trim bench
      - built, see results
    * - R3
@@ -72,13 +74,13 @@ Findings
    * - M2
      - A diode replica at 0.55 V sets currents 15 to 30% off the CS devices at 0.3 V.
      - minor
-     - The master replica has its own cascode on vcas.
+     - The cascode gates moved to vdd (V1), which puts the CS drains at vdd minus one cascode VGS, near the replica's own VGS of about 0.6 V at tt. The replicas are plain diodes, and no master cascode was built.
      - idle and trim benches
      - built
    * - M3
      - The range depends on how much boost the signal cascode keeps.
      - minor
-     - Dump widths 1.5, 3 and 6 signal-cascode widths, set at 24 GHz by simulation.
+     - Dump widths set at 24 GHz by simulation, now 0.31, 0.94 and 2.19 signal-cascode widths (20, 60 and 140 um per side), which give 17.2 dB of range at tt.
      - gain_range row
      - built
    * - M4
@@ -96,13 +98,13 @@ Findings
    * - M6
      - vcas near 0.9 V leaves 0.12 to 0.2 V for the icas source at ss_cold.
      - minor
-     - vcas is one cascode VGS plus 0.17 V, and the icas source is a long-channel PMOS.
-     - idle and startup benches at ss_cold
-     - built, margin in the datasheet
+     - The finding no longer applies: each cascode-gate line is held at vdd by a PMOS switch (V1), and there is no icas source.
+     - headroom row at ss, -40 C
+     - met
    * - M7
      - Every bias node recharges from its own mirror current at wake-up.
      - minor
-     - vcas carries no decoupling, vbias and vdump a few hundred fF.
+     - Each cascode-gate line carries about 1 pF and each CS bias node 1.35 pF, fed through 2 kohm (under 15 ns with the coupling MIMs), and there is no vdump.
      - wake bench
      - built
 
@@ -285,3 +287,142 @@ Review of the revised plan
      - iref is 44 units at code 0. The gain moves about 3 dB per dB of stage current, so the spread had to come down first: with R all rppd the held gain at code 6 spans 11.4 dB (ss) to 16.6 dB (ff) at 27 C on the extraction, which 15 steps of at most 0.60 dB span.
      - procedure tests, gain_trimmed
      - met on the process corners; open for the mismatch samples
+
+Review of the landed core
+-------------------------
+
+The extracted macro at the first drawn core was measured after it landed: its own testbenches
+at tt and ss_hot, a .noise run split by element, the gate-node impedances and the boost with
+the outputs shorted, mu split by frequency region, the trimmed gain of mismatch draws at 0 and
+85 C that the project never used, and a reading of every cell, testbench, configuration and
+document. The state column gives the present figures, from the runs named under Budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - State
+   * - W1
+     - Noise figure 10.49 dB at tt and 13.58 dB at ss_hot, with the stage-1 CS devices alone at 5.61 and 7.26 dB.
+     - serious
+     - A 0.3 nH coil from each stage-1 gate to vbias1 with 1.4 pF of coupling (gate over pin voltage 0.77 to 0.98), and the stage-1 load shunt lowered to a 270 ohm rppd to bring the gain back into the trim span (see Design failures, Noise figure of the landed core).
+     - noise_figure row, the model testbench's input-pair figure and shares, ``make noise``
+     - open at ss_hot (NOISE_SS_HOT), met at tt (NOISE_TT), ss_cold and ff_cold
+   * - W2
+     - The boost is 1.10 in stage 1 (gate loop at 38.8 GHz) and 1.18 in stage 2 (flattened by its 110 ohm shunt).
+     - serious
+     - Not changed. The gate coils and their damping (0.12 to 0.32 nH, light to heavy shunts) were searched together with the tanks for the band (Design failures, attempts 2 to 4). The points found kept both stages regenerative, and one with lighter stage-2 damping gave mu 0.77 at 30 GHz. The gate coils stay as landed.
+     - model testbench (boost and loop resonance per stage)
+     - open, over budget (LOOP_STATE)
+   * - W3
+     - The band within 3 dB is 23.2 to 24.7 GHz, and 22 and 26 GHz are 11 and 13 dB down.
+     - serious
+     - Project row band on the trim testbench's band_db. Four attempts on the tanks are recorded in Design failures (Narrow band of the landed core), and none held the binding rows.
+     - band row at tt, ss_hot and ff_cold at -40, 27 and 125 C
+     - open, BAND_STATE
+   * - W4
+     - The gain moves about 3 dB per dB of stage current, and the trimmed gain of the mismatch samples spans 10.28 to 17.56 dB at -40 C.
+     - serious
+     - Not reduced: the model testbench reads SENS_TT dB per dB at tt. The reference devices were not resized, because the plan sizes them once the sensitivity is down.
+     - gain_trimmed_mismatch, the model testbench's sensitivity
+     - open, MISMATCH_STATE
+   * - W5
+     - Stage 2's dumps give 23.1 dB of range against 16.5 dB and leave it 5.4 mS, and stage 1 runs at 3.06 mA against 2.4 mA.
+     - serious
+     - The dumps are halved (20, 60 and 140 um per side in 5 um units). The stage currents stay as they were, since the supply row holds with margin, and the budget table below records the miss.
+     - gain_range row, model testbench's gm times boost times share
+     - range RANGE_STATE; gm times boost times share GMB2_TT mS at tt, under its 9.5 mS budget
+   * - W6
+     - The trimmed gain at a sign-off corner is the trim table's own entry, so those rows prove little about the procedure.
+     - serious
+     - Said in the README, the datasheet and here: the table is built on the process corners that CI judges, and the mismatch samples and the crossings are the dies it was not built on.
+     - gain_trimmed_mismatch, ``make crossings``
+     - documented; the mismatch row and the crossing misses stand in signoff/pending
+   * - W7
+     - Crossing misses were taken off signoff/pending while still unmet.
+     - serious
+     - ``make crossings`` re-run on this design, and every miss stands in signoff/pending with its reason.
+     - doc/crossings.rst, signoff/pending
+     - CROSSINGS_STATE
+   * - W8
+     - The wake measurement returns zero settling time when the envelope never leaves 1 dB, so an output that never shut off would pass.
+     - serious
+     - The wake testbench prints off_db, the envelope in the last ns before the release over its final value, and fails unless it is under -20 dB.
+     - wake testbench, tests of the measurement
+     - built, OFF_STATE
+   * - W9
+     - The startup testbench included the mirror's schematic, a part of the drawn core.
+     - minor
+     - The testbench instantiates the extracted vga_core with the macro's passives around it, and a test holds that copy equal to cells/vga24.sp.
+     - startup row, tests/test_startup.py
+     - met, STARTUP_STATE
+   * - W10
+     - Comments and documents that the values contradict, figures with no run, and the review described as made by reviewers.
+     - minor
+     - Corrected in the cells (stage currents, mirror ratios, the reference's density, the DAC unit, the dumps' range), in rows M2, M3, M6, M7 and R2 above, in the bias notes (twelve PMOS units), in the failure notes that called met rows open and in the damping fault (about 1.0 kohm). Every figure in the README and the datasheet names its run.
+     - reading
+     - done for the files named; the datasheet's longer sections were read only where their figures changed
+   * - W11
+     - README's make stops at the first Python import on a fresh machine.
+     - minor
+     - README's first command installs requirements.txt and then runs make, and its second runs the tests.
+     - a clean clone with an empty HOME (the CI command of the README)
+     - built
+   * - W12
+     - CI took 53 to 59 minutes on 8 cores against the 30 minute aim.
+     - minor
+     - The trim testbench simulates only the code that it judges and the reference code (about 30 s a point instead of 2.0 to 2.5 minutes), and the project rows that list temperatures skip ss_cold, whose points ss_hot repeats. The wake transient keeps its 1.25 ps step, because the tanks stay narrow.
+     - CI minutes printed by .ci/run
+     - CI_STATE
+
+Review of the plan for broadband stages
+---------------------------------------
+
+The Stages section and the budgets of the plan were read once more, independently, against
+the specification and the landed figures, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - State
+   * - Q1
+     - Two synchronous tanks of Q 4 lose 3.2 dB at the band edges, and Q 3 leaves about 9 dB at code 6.
+     - serious
+     - Stagger-tuned tanks near 22.5 and 25.5 GHz were tried (Design failures, attempts 1, 2 and 4). With the stages' present Gm they either lost the gain (9.3 dB) or stayed regenerative, and the spread over the corners outgrew the trim span.
+     - band row
+     - open, see W3
+   * - Q2
+     - A wider input pair is worse for noise, and a series input coil costs 3.4 dB at the band edges.
+     - serious
+     - The shunt coil from each gate to its bias line, as the plan asks. The input pair alone gives INPUT_PAIR.
+     - the model testbench's input-pair figure, noise_figure, band, mu and kick rows
+     - met for the input pair; noise_figure open at ss_hot
+   * - Q3
+     - At 1.5 dB per dB the landed DAC of 44 LSB spans only 3.8 dB.
+     - serious
+     - Not changed, because the sensitivity stayed near 2.8 dB per dB, at which 44 LSB span 5.8 dB and steps stay at or under 0.6 dB. A DAC of doubled units on 38 base LSB (11.6 dB of span) was tried with the staggered tanks (attempt 4) and not taken.
+     - trim procedure tests, gain_trimmed rows
+     - met on the process corners
+   * - Q4
+     - Stage 2's 11 mS had no source: deleting every dump gains only 1.58 times.
+     - serious
+     - Dumps at half their width (17.2 dB of range at tt, 16.5 dB at ss_hot).
+     - gain_range, the model testbench's gm times boost times share
+     - range met; GMB2_TT mS, under the 9.5 mS budget
+   * - Q5
+     - mu of 1.1 cannot hold at 1 GHz, where the macro is unilateral and mu is 1/abs(S22).
+     - minor
+     - The 1.1 budget holds from 3 to 60 GHz; below 3 GHz the specification's limit of 1 stands.
+     - stability rows
+     - MU_STATE

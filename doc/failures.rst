@@ -42,7 +42,7 @@ The first cut, with equal 50 um stages, gave 9.9 dB at tt, with most of the nois
 stage-2 cascodes, whose gate coil is damped hard, and from stage 1's own channel noise.
 Raising stage-1 gain (0.5 kohm load shunt) gave 9.1 dB. Widening stage 1 to 76 um at the
 same density, with 1.5 times its current, gave 8.0 dB before the input shunt and 8.2 dB
-after it. The row is open, with these three attempts recorded in signoff/pending.
+after it. Later attempts are under Noise figure of the landed core and signoff/pending.
 
 Floating substrate pin in a scratch deck
 ----------------------------------------
@@ -62,13 +62,15 @@ Held gain low at -40 C
 With rhigh taking about 45% of the reference resistor, the current rose 2.3 times from -40 to
 125 C and the gain held from the 27 C trim fell to 10.9 dB at tt and -40 C. Cutting the rhigh
 share to a quarter gave 12.2 dB, and to 8% gave 12.3 dB, so the cold loss is not only the
-reference's slope. The row stays open.
+reference's slope. The row was met once R became all rppd and the trim table covered the
+temperature range (see Gain far more sensitive to current than budgeted).
 
 Supply current over the limit
 -----------------------------
 At trim 15 the macro draws 23.0 mA at tt and 25.0 mA at ss_hot against 20 mA. Widening stage 1
 for noise, with its current, and the smaller rhigh share, which raised iref to 37 uA at tt, both
-added to it. The row stays open.
+added to it. The row was met after the stage currents were cut, and the present design draws
+13.6 mA at ff_cold (see the README's results).
 
 Tanks detuned by the drawn wiring
 ---------------------------------
@@ -177,3 +179,85 @@ headroom rows caught. The stage currents rose by a quarter or more, and because 
 about 3 dB per dB of current the trim procedure refused the tt die, so the model testbench
 printed no figure there. The planted fault is now a trim DAC whose MSB has half its units,
 which leaves codes 0 to 7 alone and lowers the gain of parts that trim to a high code.
+
+Noise figure of the landed core
+-------------------------------
+The landed core gave 10.49 dB at tt and 13.58 dB at ss_hot. The input coupling capacitors
+(0.6 pF) and the source's 50 ohm per side divided the gate voltage to 0.77 of the pin
+voltage, and the 1 kohm gate bias resistors added their own noise. A 0.3 nH coil from each
+stage-1 gate to vbias1, which resonates the input capacitance and carries the bias, with
+1.4 pF of coupling, raised the gate over pin voltage to 0.98 (within 0.4 dB from 22 to 26 GHz)
+and gave 6.41 dB at tt, trim 6, in a scratch run of the extracted macro (2026-12-23). That
+design gave 20.2 dB at trim 6, far above what the DAC can trim to 14 dB, and the gain had to
+come down. Lowering the stage-1 load shunt to an rppd of 270 ohm, which also keeps the ss part
+within 0.5 dB from -40 to 125 C at a held code, leaves 7.83 dB at tt and 10.79 dB at ss_hot
+at the trimmed codes (trim bench, 2026-12-23). The input pair alone gives 3.17 dB at tt and
+4.47 dB at ss_hot (``make noise``), inside its budget. What is left is stage 2 (40% of the
+added noise at tt, 50% at ss_hot) and the stage-1 cascodes (22%). A coupling capacitor of
+7 to 9 um with a 0.2 nH coil gives up to 9 dB of passive voltage gain at the gate and 5.6 to
+6.1 dB at tt, but the match then peaks sharply below 22 GHz, so it was not taken.
+
+Narrow band of the landed core
+------------------------------
+The landed core passed 23.2 to 24.7 GHz within 3 dB, with 22 and 26 GHz 11 to 13 dB down,
+because both stages take their gain from regeneration in narrow tanks. Four attempts were
+made in scratch AC runs of the extracted macro (2026-12-23, trim 6, code 000), each a change
+of the passives around the core, with the input coils and the halved dumps in place.
+
+1. Stagger-tuned tanks, stage 1 at 0.253 nH (near 22.5 GHz) and stage 2 at 0.26 nH (near
+   25.5 GHz), loaded by rsil shunts of 280 and 140 ohm. The band at tt was -4.5 dB, but the
+   gain fell to 9.3 dB. With the shunts set for Q 6 the stages had too little Gm, and 168 and
+   98 ohm shunts left 4.8 dB.
+2. All eight passives of the stages (gate coils and their damping, load coils and shunts)
+   searched at tt for the band, the gain and the noise. The best point gave 14.8 dB, a band
+   of -1.9 dB, 7.1 dB of noise figure, 16.2 dB of range and mu 1.06 at tt, but each stage was
+   still regenerative (stage 1 gave 16.1, 10.4 and 4.3 dB at 22, 24 and 26 GHz) and the gain at
+   trim 6 spread from 7.7 dB (ss_cold) to 19.6 dB (ff_cold), with a band of -4.6 dB at ff_cold.
+   Another point of that search met the band with mu 0.77 at 30 GHz.
+3. The input match set for passive gain (1.3 to 1.5 at the gate) and the passives searched at
+   tt and ss_hot together. The best point gave a band of -2.8 dB at tt and -3.9 dB at ss_hot,
+   and 14.7 dB of range at tt and 13.9 dB at ss_hot, under the specification's 15 dB, because
+   the halved dumps lean on stage 2's regeneration for their range.
+4. The passives searched at all four corners together, which met the band at trim 6 at every
+   corner (-1.3 dB at tt, -2.5 at ss_hot, -0.5 at ss_cold, -2.6 at ff_cold), with the trim DAC's
+   units doubled and 38 base units so that its span reached 11.6 dB. The gain at trim 15 then
+   reached only 12.1 dB at ss_hot and 12.5 dB at ss_cold, the range fell to 15.1 dB at ss_hot,
+   and the band at ff_cold, where the part trims to code 0, was -3.0 to -3.1 dB. Every binding
+   row would have lost its margin, so the design was not taken.
+
+The gain moves 2.3 to 2.9 dB per dB of stage current in every attempt, and each stage's Gm at
+these currents cannot give 14 dB through two tanks of Q near 6 without regeneration. The
+landed tanks were kept, so the band stays open in signoff/pending at about -9 dB. Closing it
+needs more Gm per stage (current or width), with the supply budget and the dumps' range set
+again, which is a change of the drawn core.
+
+Trim testbench run time
+-----------------------
+The trim testbench swept all 16 trim codes in one ngspice session at every judged point and
+took 2.0 to 2.5 minutes a point, and the 96 points of the mismatch row dominated CI. It now
+runs the tester's measurement first, chooses the code, and then simulates only that code and
+the reference code in a second run, which must print the same die signature (the reference
+current and the stage-1 drain offset, which carry the mismatch draw). A point takes about
+30 seconds, with the same figures to the last digit at tt.
+
+Dump row too short for the stage-2 array
+----------------------------------------
+Halving the dumps in their 10 um units of two fingers (2, 5 and 14, then 2, 6 and 14 units
+per side) made the dump row shorter than the stage-2 array, so the right edge of the core, its
+vss rail and the output ports fell inside the array, and LVS found outp, cas2p and vss
+shorted. Units of 5 um in two 2.5 um fingers (4, 12 and 28 per side) span the array again, but
+their lower diffusion brought the gate tracks down beside the control channels, and KLayout's
+DRC found nine Metal2 and six Metal3 spacing errors at the dg spines. The row now sits higher
+by the fingers' shortfall from 5 um, with its source columns reaching down to the x bus, and
+DRC and LVS pass. The tanks moved by under 0.1 dB on the new extraction.
+
+Hot mismatch sample refused by the trim
+---------------------------------------
+With the rppd stage-1 load shunt the trimmed gain of eleven of the twelve mismatch samples at
+tt held 12.78 to 15.69 dB at -40 C and 14.07 to 14.91 dB at 125 C (2026-12-23, commit 691cf91),
+but sample 10, whose tester S21 at code 6 is 4.7 dB above tt, was refused by the procedure,
+because even code 0 gave 16.6 dB at 27 C. The reference now has 40 base units instead of 44,
+so that code 0 reaches 2.3 dB lower, while each part's trimmed current stays about where it
+was (tt trims to code 8 instead of 4). Sample 10 now trims to code 0 but rises to 17.72 dB at
+-40 C, 3.4 dB above its 27 C gain, and the row stays open. The largest trim step is now
+0.61 dB, at code 0 of the ff part.

@@ -76,8 +76,19 @@ prints. The datasheet (doc/datasheet.rst) gives the same figures with the model'
 transistors', the transistors' input 1 dB compression from `make compression` (-8.2 dBm at
 tt, against -14.4 dBm from the model), the power-down current by block and the plots.
 
-The drawn core (doc/vga_core.png) is 154.35 um by 42.80 um. `signoff run signoff/vga_core.toml`
+The drawn core (doc/vga_core.png) is 156.39 um by 42.80 um. `signoff run signoff/vga_core.toml`
 judges its DRC, LVS, extraction and the core_stability row.
+
+## Getting started
+
+On a machine with ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Magic, Netgen and
+`signoff`, the first command installs the Python packages that the project imports and builds
+the core, and the second runs what CI runs:
+
+```
+python3 -m pip install -r requirements.txt && make
+make test
+```
 
 ## Commands
 
@@ -93,6 +104,7 @@ judges its DRC, LVS, extraction and the core_stability row.
 | `make compression` | the extracted macro's input 1 dB compression at tt, one 24 GHz transient per level, into data/compression.csv (about 30 minutes) |
 | `make plots` | redraws the datasheet's plots in doc/ from its own runs, the wake testbench among them (about 30 minutes) |
 | `make leakage` | the power-down current of each block at 125 C |
+| `make noise` | the added noise at 24 GHz split by element at tt and ss_hot, at the trimmed code, into data/noise_split.csv |
 | `make test` | what CI runs: `make`, the unit tests, then `signoff run` on signoff/vga24.toml and signoff/vga_core.toml |
 | `make tables` | regenerates the gm/ID tables (data/gmid) into build/gmid |
 | `make trim-table` | regenerates data/trim_table.csv |
