@@ -9,8 +9,8 @@ biased from iref follows 1/R. R is all rppd, the kit's resistor with the least p
 (234 to 286 ohm per square between the bcs and wcs corners, against 1020 to 1700 for rhigh). The
 stage current goes as 1/R^2 and the boosted gain as about the cube of the stage current, so R
 sets most of the untrimmed spread. The CS gm then holds within 1.3% from -40 to 125 C, and the
-temperature slope that the coils' metal needs is taken by rsil shunts on the load tanks in the
-top cell. A quarter of R in rhigh, which the first drawn core used, held the gain over
+temperature slope that the coils' metal needs is taken by the rsil shunts on the stage-2 load
+tanks in the top cell (the stage-1 shunts are rppd since the input coils went in). A quarter of R in rhigh, which the first drawn core used, held the gain over
 temperature through the reference but spread the gain at code 6 from 7.4 dB (ss, wcs) to 21.2 dB
 (ff, bcs), beyond what 15 trim steps of at most 0.6 dB span. A long-channel pair with rsil in R
 was tried on the block testbench, and no blend gave both ends of the gm curve.

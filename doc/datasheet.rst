@@ -5,8 +5,9 @@ vga24 is a 24 GHz variable-gain amplifier hard macro in IHP SG13G2 for a 22 to 2
 receiver. It amplifies a differential signal from a 100 ohm source into the 50 fF per side of a
 mixer input. Two differential NMOS cascode stages carry the gain, and each cascode gate returns
 to its bias through a coil that resonates with the gate capacitance above the band, which
-raises the stage's transconductance at 24 GHz. Stage 2 steers part of its current into the
-supply under a 3-bit thermometer gain code. A constant-gm reference biases both stages, and a
+raises the stage's transconductance at 24 GHz. A shunt coil from each stage-1 gate to its bias
+line resonates the input capacitance, so the gates see the whole pin voltage across the band.
+Stage 2 steers part of its current into the supply under a 3-bit thermometer gain code. A constant-gm reference biases both stages, and a
 4-bit binary DAC adds a trim current that production sets once from one tester measurement.
 
 The core (both stages and the bias mirror) is drawn, and every transistor figure here
@@ -57,8 +58,9 @@ Gain and trim codes
 Gain is the differential output voltage over the differential input voltage at the pins, with
 the 100 ohm source and 50 fF per side in place, at 24 GHz. Code 000 gives the maximum gain and
 each further bit of the thermometer code switches in one more dump cascode, so the gain falls
-by about 7, 7.5 and 9 dB per step at tt. The trim code adds 0 to 15 DAC units to the 44 units of
-the reference current, and both stages follow it. A trim step moves the gain by at most 0.60 dB.
+by about 4.0, 6.3 and 6.8 dB per step at tt (model testbench, run G). The trim code adds 0 to
+15 DAC units to the 40 units of the reference current, and both stages follow it. A trim step
+moves the gain by at most 0.61 dB (data/trim_table.csv, at code 0 of the ff part).
 
 Trim procedure
 ~~~~~~~~~~~~~~
@@ -78,7 +80,8 @@ With pd asserted the reference, the DAC, the start-up branch and every RF gate a
 cascode-gate lines are inverters of pd, which pull to vss, the dump gates are held at vss, and
 the replica node is pulled down. After pd falls the reference starts within about 25 ns, each
 stage's gate-bias line charges through its 2 kohm feed, and the output envelope settles within
-1 dB in 84.9 ns at tt and 105.3 ns at ss, 1.08 V, -40 C (run E). The envelope below is from the
+1 dB in 97.1 ns at tt and 120.4 ns at ss, 1.08 V, -40 C (run G). Before the release the
+output lies 97 dB or more under its final value at every corner. The envelope below is from the
 wake testbench, which trims first and then releases pd with a 100 ps edge while a -40 dBm tone
 at 24 GHz is applied.
 
@@ -90,10 +93,13 @@ Every figure is the specification's row at every sign-off corner (tt: tt, 1.2 V,
 ss with wcs passives, 1.08 V, 125 C; ss_cold: the same at -40 C; ff_cold: ff with bcs passives,
 1.32 V, -40 C), and where the row says so also at -40, 27 and 125 C on each of them. "Extracted"
 means the macro with the extracted core, "schematic" the reference, DAC and mirror from their
-schematics, and "model" the Python model. Run E is ``signoff run signoff/vga24.toml`` and run F
-``signoff run signoff/vga_core.toml``, both on 2026-12-23 at commit e43f6df. Run E ended SIGNOFF
-OPEN with only the pending rows failing, and both of its planted faults were caught. Run F
-ended SIGNOFF PASS (DRC, LVS and core_stability).
+schematics, and "model" the Python model. Run G is ``signoff run signoff/vga24.toml`` and run H
+``signoff run signoff/vga_core.toml``, both inside the clean-clone CI run of commit 7c11872 on
+2026-12-23. Run G ended SIGNOFF OPEN with only the pending rows failing, and both of its planted
+faults were caught. Run H ended SIGNOFF PASS (DRC, LVS, core_stability and the layout fault).
+The trimmed gain at a sign-off corner is the trim table's own entry, since the table is built on
+the same process corners, and the mismatch samples and the crossings are the evidence for the
+procedure.
 
 .. list-table::
    :header-rows: 1
@@ -105,104 +111,109 @@ ended SIGNOFF PASS (DRC, LVS and core_stability).
      - Run, made from
    * - Maximum gain after trim, code held, -40, 27 and 125 C
      - 12 to 16 dB
-     - 15.01
-     - 12.44 (ss_hot, 125 C)
-     - E, extracted
+     - 14.41
+     - 12.48 (ss, -40 C)
+     - G, extracted
    * - The same with vdd at 1.08 and 1.32 V
      - 12 to 16 dB
-     - 13.99, 15.29
-     - 13.42 (ss, 27 C, 1.08 V)
-     - E, extracted
+     - 13.50, 14.61
+     - 12.93 (ss, 27 C, 1.08 V)
+     - G, extracted
    * - The same, 12 mismatch samples at -40 and 125 C
      - 12 to 16 dB
-     - 10.28 to 17.56 at -40 C, 13.87 to 15.94 at 125 C
-     - 10.28 (tt, -40 C, sample 12), open
-     - E, extracted
+     - 12.87 to 17.72 at -40 C, 14.04 to 15.18 at 125 C
+     - 17.72 (tt, -40 C, sample 10), open
+     - G, extracted
    * - Untrimmed gain at trim code 6
      - printed
-     - 15.01
-     - 9.39 (ss, -40 C) to 16.22 (ff, 27 C)
-     - E, extracted
+     - 13.39
+     - 8.10 (ss, -40 C) to 15.34 (ff, -40 C)
+     - G, extracted
    * - Gain control range, 000 to 111
      - at least 15 dB
-     - 23.13
-     - 21.75 (ss_hot)
-     - E, extracted
+     - 17.15
+     - 16.43 (ss_hot)
+     - G, extracted
+   * - Gain at 22 and 26 GHz against 24 GHz, code 000
+     - at least -3 dB (project row)
+     - -8.94
+     - -9.85 (ss, -40 C), open
+     - G, extracted
    * - Gain falls at every thermometer step
      - stretch
      - yes
      - yes
-     - E, extracted
+     - G, extracted
    * - Least mu, 100 ohm differential ports, 1 to 60 GHz, every code
      - above 1
      - 1.065
      - 1.049 (ss_cold)
-     - E and F, extracted
+     - G and H, extracted
    * - Least mu, 25 ohm common-mode ports, -40, 27 and 125 C
      - above 1 (project row)
-     - 1.087
-     - 1.071 (ss, -40 C)
-     - E, extracted
+     - 1.086
+     - 1.069 (ss, -40 C)
+     - G, extracted
    * - Kick growth
      - at most 0.3 (project row)
-     - 0.0063
-     - 0.0136 (ss, -40 C)
-     - E, extracted
+     - 0.0010
+     - 0.0014 (tt, -40 C)
+     - G, extracted
    * - Kick decay
      - at most 0.5 (project row)
-     - 0.032
-     - 0.050 (ss, 27 C)
-     - E, extracted
+     - 0.043
+     - 0.062 (ss, 27 C)
+     - G, extracted
    * - CS headroom above VDSAT, trim 0 and 15, every code
      - at least 80 mV (project row)
-     - 244.5
-     - 93.8 (ss, 125 C)
-     - E, extracted
+     - 256.8
+     - 107.1 (ss, 125 C)
+     - G, extracted
    * - Noise figure, 24 GHz, code 000
      - at most 8 dB
-     - 10.49
-     - 13.58 (ss_hot), open
-     - E, extracted
+     - 7.88
+     - 10.86 (ss_hot), open
+     - G, extracted
    * - Wake-up, within 1 dB after pd release
      - at most 200 ns
-     - 84.9
-     - 105.3 (ss_cold)
-     - E, extracted
+     - 97.1
+     - 120.4 (ss_cold)
+     - G, extracted
+   * - Output before the release over its final value
+     - under -20 dB (testbench check)
+     - -101.6
+     - -96.7 (ss_hot)
+     - G, extracted
    * - Gain of the woken macro, trimmed
      - 12 to 16 dB
-     - 14.91
-     - 12.13 (ss_hot)
-     - E, extracted
+     - 14.46
+     - 12.52 (ss_cold)
+     - G, extracted
    * - Supply current, trim 15, highest over the gain codes
      - at most 20 mA
-     - 12.69
-     - 13.66 (ff_cold)
-     - E, extracted
+     - 11.81
+     - 12.73 (ff_cold)
+     - G, extracted
    * - Power-down current, 125 C
      - at most 5 uA
-     - 0.340
-     - 1.278 (ff_cold)
-     - E, extracted
+     - 0.331
+     - 1.242 (ff_cold)
+     - G, extracted
    * - Reference after a supply ramp and after pd release, over its good state
      - 0.9 to 1.1
-     - 1.000
-     - 0.99994 (tt)
-     - E, schematic
+     - 0.99998
+     - 0.99998 (tt) to 1.00001
+     - G, extracted core with the reference and DAC from their schematics
    * - Model maximum gain against the transistors
      - within 1 dB
-     - 0.007
-     - 0.025 (ff_cold)
-     - E, model and extracted
+     - 0.005
+     - 0.011 (ff_cold)
+     - G, model and extracted
    * - Input 1 dB compression
      - at least -22 dBm (stretch)
-     - -14.4
-     - -14.9 (ss_cold)
-     - E, model
-   * - Input 1 dB compression
-     - none
-     - -8.2
-     - tt only
-     - make compression, extracted
+     - -14.9
+     - -15.3 (ss_cold)
+     - G, model
 
 Rows still open, with their best figures and the attempts made, are in signoff/pending, which CI
 prints.
@@ -246,7 +257,7 @@ the die. Because the currents are read with the gates forced and the tanks with 
 ground, the maximum gain is the exact cascade of the two stages, and the model's error measures
 its bookkeeping. The steps leave out the change of stage 2's input admittance with the code.
 
-.. list-table:: Model against the extracted transistors at 24 GHz, gain code 000 (run E)
+.. list-table:: Model against the extracted transistors at 24 GHz, gain code 000 (run G)
    :header-rows: 1
 
    * - Corner
@@ -258,48 +269,52 @@ its bookkeeping. The steps leave out the change of stage 2's input admittance wi
      - Noise figure, model and transistors (dB)
      - Input 1 dB compression, model (dBm)
    * - tt
-     - 6
-     - 15.02, 15.01
-     - 0.007
-     - 7.20, 7.61, 8.84
-     - 6.88, 7.49, 8.76
-     - 10.49, 10.49
-     - -14.4
-   * - ss_hot
-     - 13
-     - 12.45, 12.44
-     - 0.011
-     - 6.51, 7.30, 8.60
-     - 6.13, 7.12, 8.50
-     - 13.56, 13.58
-     - -14.6
-   * - ss_cold
-     - 13
-     - 12.81, 12.81
+     - 8
+     - 14.41, 14.41
      - 0.005
-     - 6.95, 7.64, 9.36
-     - 6.69, 7.52, 9.27
-     - 10.65, 10.66
+     - 4.02, 6.33, 6.87
+     - 4.02, 6.30, 6.83
+     - 7.88, 7.88
      - -14.9
+   * - ss_hot
+     - 15
+     - 12.63, 12.62
+     - 0.004
+     - 3.84, 6.13, 6.69
+     - 3.75, 6.04, 6.63
+     - 10.87, 10.86
+     - -15.2
+   * - ss_cold
+     - 15
+     - 12.49, 12.48
+     - 0.006
+     - 3.68, 6.07, 6.88
+     - 3.68, 6.04, 6.84
+     - 7.71, 7.72
+     - -15.3
    * - ff_cold
-     - 2
-     - 13.99, 13.96
-     - 0.025
-     - 6.96, 7.57, 9.15
-     - 6.78, 7.50, 9.08
-     - 8.79, 8.83
-     - -12.6
+     - 4
+     - 14.36, 14.34
+     - 0.011
+     - 3.78, 6.16, 6.96
+     - 3.83, 6.17, 6.92
+     - 5.94, 5.95
+     - -14.5
 
-The model's steps turn the phase by 9.4, 9.2 and 12.8 degrees at tt. In the model, stage 1
-carries 70% of the added noise at tt (the first Friis term over the sum of both, from
-``signoff sim signoff/vga24.toml model --corner tt`` on 2026-12-23 at commit 14fb798). The
-boost of the gate coils is 1.10 in stage 1 and 1.18 in stage 2 at tt.
+The model's steps turn the phase by 1.4, 2.6 and 6.3 degrees at tt. In the model, stage 1
+carries 61% of the added noise at tt (the first Friis term over the sum of both, run G). The
+boost of the gate coils is 1.10 in stage 1 and 1.18 in stage 2 at tt, the gate loops resonate
+at 38.7 and 31.9 GHz, the tanks peak at 24.0 and 24.4 GHz, and the gain moves 2.9 dB per dB of
+stage current. The model testbench also prints the split of the whole macro's added noise by
+element group, which ``make noise`` records element by element in data/noise_split.csv.
 
 Input compression
 ~~~~~~~~~~~~~~~~~
-At tt, 27 C, 1.2 V and gain code 000, at the trim code that the procedure returns for the die
-(6), the extracted macro compresses by 1 dB at -8.2 dBm available from the 100 ohm source,
-and the model gives -14.4 dBm. ``make compression`` (benches/compression.py) applies one
+The record below was made on the first drawn core (commit 14fb798), before the input coils,
+the rppd stage-1 load shunt and the halved dumps, and it was not re-run on the present stages,
+whose model figure is in the table above. At tt, 27 C, 1.2 V and gain code 000, at the trim code
+that the procedure returned for that die (6), the extracted macro compressed by 1 dB at
+-8.2 dBm available from the 100 ohm source, and the model gave -14.4 dBm. ``make compression`` (benches/compression.py) applies one
 24 GHz tone per level and takes the gain as the ratio of the output and input pin voltages'
 fundamentals over the last 24 periods of a 60 ns record. A tone switched on pulls the stage-2
 gate bias, which recovers through its 10 kohm feed in about 12 ns, so shorter records read the
@@ -343,7 +358,7 @@ With pd asserted, the supply current at 125 C splits over the blocks as below, t
 the two states of the code pins (all low and all high). The RF stacks draw part of their
 leakage through the load coils and shunts, which are sensed apart from the core's own vdd pin.
 The figures are from ``make leakage`` (benches/leakage.py, a transient as the idle testbench
-takes it) on 2026-12-23 at commit 14fb798, and the limit is 5 uA for the whole macro.
+takes it) on 2026-12-23 at commit 7c11872, and the limit is 5 uA for the whole macro.
 
 .. list-table::
    :header-rows: 1
@@ -355,22 +370,22 @@ takes it) on 2026-12-23 at commit 14fb798, and the limit is 5 uA for the whole m
      - Reference (uA)
      - DAC (uA)
    * - ff, bcs, 1.32 V
-     - 1.301
-     - 0.564
-     - 0.311
-     - 0.372
+     - 1.265
+     - 0.510
+     - 0.340
+     - 0.360
      - 0.055
    * - tt, typ, 1.2 V
-     - 0.346
-     - 0.138
-     - 0.075
-     - 0.117
+     - 0.336
+     - 0.125
+     - 0.082
+     - 0.113
      - 0.016
    * - ss, wcs, 1.08 V
-     - 0.092
-     - 0.034
+     - 0.090
+     - 0.033
      - 0.010
-     - 0.043
+     - 0.041
      - 0.005
 
 The four parts add up to the macro's current within 0.001 uA.
@@ -379,10 +394,10 @@ Layout
 ------
 .. image:: vga_core.png
 
-The core is 154.35 um by 42.80 um (``make layout``, ``make picture``). Each stage is a 2 by 2
+The core is 156.39 um by 42.80 um (``make layout``, ``make picture``). Each stage is a 2 by 2
 common-centroid array of CS and cascode strips on shared diffusion, with the replica finger and
 two dummies in the centre gap and shorted dummies at the ends. The p and n halves mirror about
-the horizontal centre line. The dump units of stage 2 run in a row on each side, and the
+the horizontal centre line. The dump units of stage 2 (5 um, two fingers each) run in a row on each side, and the
 cascode-gate line switches and the dump-gate logic sit between the stages.
 
 .. list-table::
@@ -402,13 +417,13 @@ cascode-gate line switches and the dump-gate logic sit between the stages.
      - 39.12, 41.80 and 39.12, 1.00
    * - in2p, in2n
      - TopMetal1
-     - 120.38, 41.80 and 120.38, 1.00
+     - 121.40, 41.80 and 121.40, 1.00
    * - cas2p, cas2n
      - TopMetal1
-     - 138.18, 41.80 and 138.18, 1.00
+     - 139.20, 41.80 and 139.20, 1.00
    * - outp, outn
      - TopMetal1
-     - 153.35, 31.00 and 153.35, 11.80
+     - 155.39, 31.00 and 155.39, 11.80
    * - vcas1, vcas2
      - Metal3
      - 58.04, 42.30 and 104.31, 42.30
@@ -423,35 +438,39 @@ cascode-gate line switches and the dump-gate logic sit between the stages.
      - 2.2 um rail on the centre line
 
 The positions are the port labels of build/vga_core.gds as ``make layout`` draws it at commit
-e43f6df. The Metal3 ports reach 0.15 um beyond the top and bottom edges.
+7c11872. The Metal3 ports reach 0.15 um beyond the top and bottom edges.
 
 Known limits
 ------------
-- The boosted stages are regenerative and the band is narrow. At tt, code 000 and trim 6 the
-  gain is 3.8 dB at 22 GHz and 2.2 dB at 26 GHz against 15.0 dB at 24 GHz, and the band within
-  3 dB of the 24 GHz gain runs from 23.2 to 24.7 GHz (``make plots``, 2026-12-23, commit
-  e43f6df). The specification's rows hold the gain at 24 GHz only. The load coils, outside the
-  core, must be re-centred after any change of the drawn core.
-- The gain moves about 3 dB per dB of stage current, so the untrimmed gain at code 6 spans
-  9.39 dB (ss, -40 C) to 16.22 dB (ff, 27 C). Every process corner trims into the window, but
-  three of twelve mismatch samples miss it at -40 C (10.28 to 17.56 dB), where the samples drift
-  far more over temperature than the process parts do.
-- At a held code the gain moves by about -1.0 and +0.3 dB at tt from 1.2 V to 1.08 and 1.32 V.
-  The least held gain (12.44 dB) is at ss, 1.08 V, 125 C.
-- The noise figure is 10.49 dB at tt and 13.58 dB at ss_hot, over the 8 dB limit. Stage 1, with its
-  600 ohm rsil load shunts, gate coils and 1 kohm gate resistors, carries about 70% of the added
-  noise at tt, and the 110 ohm damping of the stage-2 gate coils and the 200 ohm stage-2 load
-  shunts most of the rest.
-- The wake testbench's trapezoidal rule reads the narrow response about 0.3 dB under the AC
-  gain at ss, 125 C, so the function figure there is slightly pessimistic.
+- The boosted stages are regenerative and the band is narrow. At tt, code 000 and trim 8 the
+  band within 3 dB of the 24 GHz gain runs from 23.15 to 25.15 GHz, and 22 and 26 GHz are
+  about 9 dB down (``make plots``, 2026-12-23, commit 2b34e94), so the band row (at least
+  -3 dB) is open at -9.85 dB worst (run G). Four attempts at stagger-tuned, lower-Q tanks
+  are recorded in doc/failures.rst. The load coils, outside the core, must be re-centred after
+  any change of the drawn core.
+- The gain moves about 2.6 to 3.0 dB per dB of stage current (model testbench, run G), so the
+  untrimmed gain at code 6 spans 8.10 dB (ss, -40 C) to 15.34 dB (ff, -40 C) over the corners and temperatures. Every
+  process corner trims into the window. Of the twelve mismatch samples at tt, eleven hold 12.87
+  to 15.98 dB at -40 C and 125 C, and sample 10, whose tester S21 is 5 dB above tt, trims to
+  code 0 and rises to 17.72 dB at -40 C.
+- The trimmed gain at a sign-off corner is the trim table's own entry, because the table is
+  generated on the same process corners that CI judges. The mismatch samples and the crossings
+  are the dies the table was not built on, and their misses are listed in signoff/pending.
+- At a held code the gain moves by -0.90 and +0.20 dB at tt from 1.2 V to 1.08 and 1.32 V. The
+  least held gain (12.48 dB) is at ss, 1.08 V, -40 C.
+- The noise figure is 7.88 dB at tt and 10.86 dB at ss_hot, over the 8 dB limit there.
+  The input pair alone gives 3.12 and 4.43 dB. Stage 2 carries 39% of the added noise at tt and
+  49% at ss_hot, and the stage-1 cascodes 22% and 20% (``make noise``).
+- The wake testbench's trapezoidal rule reads the narrow response slightly under the AC gain
+  at ss, 125 C, so the function figure there is slightly pessimistic.
 - At the crossings of the specification's ranges that no sign-off corner holds (``make
-  crossings``), ss transistors with bcs passives at 1.08 V hold 10.85 dB at -40 C, under the
-  12 dB limit, because the rsil load shunts are low on bcs parts and fall further when cold
-  while the procedure predicts the drift of an ss or tt part, and at 125 C leave the CS devices
-  34 mV of headroom, because R is low on bcs parts and the stage current rises when hot. The
-  noise figure misses at every crossing (10.1 to 12.5 dB).
-- The model reads the input 1 dB compression point about 6 dB low (see Input compression), and
-  its gain steps leave out the change of stage 2's input admittance with the code (up to
-  0.4 dB per step).
+  crossings``, commit 2b34e94), ss transistors with bcs passives at 1.08 V hold 11.33 dB at
+  -40 C, under the 12 dB limit, because the stage-2 rsil load shunts are low on bcs parts and
+  fall further when cold while the procedure predicts the drift of an ss or tt part, and at
+  125 C leave the CS devices 48.8 mV of headroom, because R is low on bcs parts and the stage
+  current rises when hot. The noise figure misses at three of the four crossings (9.3 to
+  10.0 dB).
+- The input compression record is from the first drawn core (see Input compression). The
+  model's gain steps leave out the change of stage 2's input admittance with the code.
 - The least differential mu is at 1 GHz, the lowest frequency of the stability testbench, so
   mu below 1 GHz is not covered.

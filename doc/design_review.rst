@@ -64,7 +64,7 @@ Findings
      - serious
      - 2 ps steps, saved nodes only, a 10 ns slice timed first, faults aimed at short benches.
      - CI minutes printed by .ci/run
-     - over the aim: the wake transient on the extraction runs at 1.25 ps steps (see Design failures) and takes about 33 minutes a corner on a loaded machine, and the last clean-clone CI took 57 minutes on 8 cores. Faults aim at the stab and trim testbenches
+     - over the aim: the wake transient on the extraction runs at 1.25 ps steps (see Design failures) and the last clean-clone CI (commit 7c11872) took 47 minutes on 8 cores, the kick and wake transients setting it. Faults aim at the stab and trim testbenches
    * - M1
      - Trim 15 draws 1.3 times the reference current.
      - minor
@@ -182,11 +182,11 @@ extracted core; an open row is on the pending list with its best figure and its 
      - serious
      - The reference pair has the CS length and its diode runs at the CS density, so the CS gm follows 1/R. R is all rppd, and the coils' metal is offset by rsil shunts on the load tanks rather than by rhigh in R, because rhigh's 25% process spread, squared in the stage current, spread the held gain beyond the trim span (block testbench ``make bias``: CS gm within 0.994 to 1.013 of its 27 C value from -40 to 125 C on every part).
      - gain_trimmed at -40, 27 and 125 C, bias block testbench
-     - met: held gain 12.44 to 15.01 dB at -40, 27 and 125 C on every process corner (the sign-off run named in the README)
+     - met: held gain 12.48 to 14.41 dB at -40, 27 and 125 C on every process corner (run G)
    * - V3
      - 420 um of off dumps per side cost 4 dB of stage 2.
      - serious
-     - 4, 10 and 28 units of 10 um (6.6 signal-cascode widths), gates switched between vcas2 and vss. ``make share`` on the schematic core at tt, trim 6 (2026-12-22, with the load coils set for the extraction, so both stages are detuned): 17.6 dB of range, and the dumps cost 6.2 dB against a stage 2 with them deleted, about twice the 3 dB budget.
+     - First 4, 10 and 28 units of 10 um (6.6 signal-cascode widths), now 4, 12 and 28 units of 5 um (3.4 widths, see W5), gates switched between vcas2 and vss. ``make share`` on the first units on the schematic core at tt, trim 6 (2026-12-22, with the load coils set for the extraction, so both stages are detuned): 17.6 dB of range, and the dumps cost 6.2 dB against a stage 2 with them deleted, about twice the 3 dB budget.
      - gain_range, stage-2 share testbench
      - range met at every corner; the cost is over budget
    * - V4
@@ -224,7 +224,7 @@ extracted core; an open row is on the pending list with its best figure and its 
      - serious
      - Stage currents of about 3.1 mA (stage 1) and 2.4 mA (stage 2) per device at tt, trim 6, over the plan's 2.4 mA for stage 1, because the rsil-loaded tanks that hold the gain over temperature need the gm.
      - supply_current row
-     - met, 13.7 mA at ff_cold (the sign-off run named in the README)
+     - met, 12.73 mA at ff_cold (run G)
    * - V10
      - The replica was one 1.15 um finger against 2 um CS fingers.
      - minor
@@ -268,7 +268,7 @@ Review of the revised plan
      - serious
      - At most 2.4 mA per device at tt, trim 6, which stage 1 now exceeds at about 3.1 mA (see V9).
      - supply_current
-     - met, 13.7 mA at ff_cold
+     - met, 12.73 mA at ff_cold (run G)
    * - P3
      - With cascode gates at vdd a narrow cascode leaves the CS device in triode at ss_hot, trim 15.
      - serious
@@ -280,11 +280,11 @@ Review of the revised plan
      - serious
      - A cascode on the reference's K-side devices keeps their drain off vdd, and a supply compensation current into R makes iref fall about 5% from 1.08 to 1.32 V, which holds the CS gm, whose drains follow vdd while the replica's drain does not. The trim table holds the gain at 1.08 and 1.32 V, so the procedure centres the part over supply as well as temperature.
      - project row gain_trimmed_supply
-     - met: 13.42 to 15.29 dB at 1.08 and 1.32 V (the sign-off run named in the README)
+     - met: 12.93 to 14.61 dB at 1.08 and 1.32 V (run G)
    * - P5
      - With iref near 12 LSB the steps near code 0 approach 0.9 dB.
      - serious
-     - iref is 44 units at code 0. The gain moves about 3 dB per dB of stage current, so the spread had to come down first: with R all rppd the held gain at code 6 spans 11.4 dB (ss) to 16.6 dB (ff) at 27 C on the extraction, which 15 steps of at most 0.60 dB span.
+     - iref is 40 units at code 0 (44 until the hottest mismatch sample needed a lower code 0). The gain moves about 3 dB per dB of stage current, so the spread had to come down first: with R all rppd the held gain at code 6 spans 9.6 dB (ss) to 15.5 dB (ff) at 27 C on the present extraction, which 15 steps of at most 0.61 dB span (data/trim_table.csv).
      - procedure tests, gain_trimmed
      - met on the process corners; open for the mismatch samples
 
@@ -312,31 +312,31 @@ document. The state column gives the present figures, from the runs named under 
      - serious
      - A 0.3 nH coil from each stage-1 gate to vbias1 with 1.4 pF of coupling (gate over pin voltage 0.77 to 0.98), and the stage-1 load shunt lowered to a 270 ohm rppd to bring the gain back into the trim span (see Design failures, Noise figure of the landed core).
      - noise_figure row, the model testbench's input-pair figure and shares, ``make noise``
-     - open at ss_hot (NOISE_SS_HOT), met at tt (NOISE_TT), ss_cold and ff_cold
+     - open at ss_hot (10.86 dB, run G), met at tt (7.88 dB), ss_cold and ff_cold
    * - W2
      - The boost is 1.10 in stage 1 (gate loop at 38.8 GHz) and 1.18 in stage 2 (flattened by its 110 ohm shunt).
      - serious
      - Not changed. The gate coils and their damping (0.12 to 0.32 nH, light to heavy shunts) were searched together with the tanks for the band (Design failures, attempts 2 to 4). The points found kept both stages regenerative, and one with lighter stage-2 damping gave mu 0.77 at 30 GHz. The gate coils stay as landed.
      - model testbench (boost and loop resonance per stage)
-     - open, over budget (LOOP_STATE)
+     - open, over budget (loops at 38.7 and 31.9 GHz, boost 1.10 and 1.18 at tt, run G)
    * - W3
      - The band within 3 dB is 23.2 to 24.7 GHz, and 22 and 26 GHz are 11 and 13 dB down.
      - serious
      - Project row band on the trim testbench's band_db. Four attempts on the tanks are recorded in Design failures (Narrow band of the landed core), and none held the binding rows.
      - band row at tt, ss_hot and ff_cold at -40, 27 and 125 C
-     - open, BAND_STATE
+     - open, -8.94 dB at tt and -9.85 dB worst (ss, -40 C), run G
    * - W4
      - The gain moves about 3 dB per dB of stage current, and the trimmed gain of the mismatch samples spans 10.28 to 17.56 dB at -40 C.
      - serious
-     - Not reduced: the model testbench reads SENS_TT dB per dB at tt. The reference devices were not resized, because the plan sizes them once the sensitivity is down.
+     - Not reduced: the model testbench reads 2.90 dB per dB at tt. The reference devices were not resized, because the plan sizes them once the sensitivity is down.
      - gain_trimmed_mismatch, the model testbench's sensitivity
-     - open, MISMATCH_STATE
+     - open, eleven of twelve samples within 12.87 to 15.98 dB at -40 C and all within 14.04 to 15.18 dB at 125 C, sample 10 at 17.72 dB at -40 C (run G)
    * - W5
      - Stage 2's dumps give 23.1 dB of range against 16.5 dB and leave it 5.4 mS, and stage 1 runs at 3.06 mA against 2.4 mA.
      - serious
      - The dumps are halved (20, 60 and 140 um per side in 5 um units). The stage currents stay as they were, since the supply row holds with margin, and the budget table below records the miss.
      - gain_range row, model testbench's gm times boost times share
-     - range RANGE_STATE; gm times boost times share GMB2_TT mS at tt, under its 9.5 mS budget
+     - range 17.15 dB at tt and 16.43 dB least (ss_hot), run G; gm times boost times share 8.38 mS at tt, under its 9.5 mS budget
    * - W6
      - The trimmed gain at a sign-off corner is the trim table's own entry, so those rows prove little about the procedure.
      - serious
@@ -348,19 +348,19 @@ document. The state column gives the present figures, from the runs named under 
      - serious
      - ``make crossings`` re-run on this design, and every miss stands in signoff/pending with its reason.
      - doc/crossings.rst, signoff/pending
-     - CROSSINGS_STATE
+     - re-run at commit 2b34e94 (doc/crossings.rst): 11.33 dB of held gain and 48.8 mV of headroom at ss with bcs passives, and the noise figure at three crossings, stand in signoff/pending
    * - W8
      - The wake measurement returns zero settling time when the envelope never leaves 1 dB, so an output that never shut off would pass.
      - serious
      - The wake testbench prints off_db, the envelope in the last ns before the release over its final value, and fails unless it is under -20 dB.
      - wake testbench, tests of the measurement
-     - built, OFF_STATE
+     - built, off_db -96.7 to -103.5 dB at the four corners (run G)
    * - W9
      - The startup testbench included the mirror's schematic, a part of the drawn core.
      - minor
      - The testbench instantiates the extracted vga_core with the macro's passives around it, and a test holds that copy equal to cells/vga24.sp.
      - startup row, tests/test_startup.py
-     - met, STARTUP_STATE
+     - met, 0.99998 to 1.00001 (run G)
    * - W10
      - Comments and documents that the values contradict, figures with no run, and the review described as made by reviewers.
      - minor
@@ -378,7 +378,7 @@ document. The state column gives the present figures, from the runs named under 
      - minor
      - The trim testbench simulates only the code that it judges and the reference code (about 30 s a point instead of 2.0 to 2.5 minutes), and the project rows that list temperatures skip ss_cold, whose points ss_hot repeats. The wake transient keeps its 1.25 ps step, because the tanks stay narrow.
      - CI minutes printed by .ci/run
-     - CI_STATE
+     - missed: the clean-clone CI run of commit 7c11872 took 47 minutes on 8 cores, the kick and wake transients setting it
 
 Review of the plan for broadband stages
 ---------------------------------------
@@ -405,13 +405,13 @@ the specification and the landed figures, by hand calculation.
    * - Q2
      - A wider input pair is worse for noise, and a series input coil costs 3.4 dB at the band edges.
      - serious
-     - The shunt coil from each gate to its bias line, as the plan asks. The input pair alone gives INPUT_PAIR.
+     - The shunt coil from each gate to its bias line, as the plan asks. The input pair alone gives 3.12 dB at tt and 4.43 dB at ss_hot (model testbench, run G).
      - the model testbench's input-pair figure, noise_figure, band, mu and kick rows
      - met for the input pair; noise_figure open at ss_hot
    * - Q3
      - At 1.5 dB per dB the landed DAC of 44 LSB spans only 3.8 dB.
      - serious
-     - Not changed, because the sensitivity stayed near 2.8 dB per dB, at which 44 LSB span 5.8 dB and steps stay at or under 0.6 dB. A DAC of doubled units on 38 base LSB (11.6 dB of span) was tried with the staggered tanks (attempt 4) and not taken.
+     - The sensitivity stayed near 2.8 dB per dB, so the LSB count stayed near its old value: 40 LSB (from 44, for the hottest mismatch sample) span 7.6 dB at tt and the largest step is 0.61 dB. A DAC of doubled units on 38 base LSB (11.6 dB of span) was tried with the staggered tanks (attempt 4) and not taken.
      - trim procedure tests, gain_trimmed rows
      - met on the process corners
    * - Q4
@@ -419,10 +419,123 @@ the specification and the landed figures, by hand calculation.
      - serious
      - Dumps at half their width (17.2 dB of range at tt, 16.5 dB at ss_hot).
      - gain_range, the model testbench's gm times boost times share
-     - range met; GMB2_TT mS, under the 9.5 mS budget
+     - range met; 8.38 mS, under the 9.5 mS budget
    * - Q5
      - mu of 1.1 cannot hold at 1 GHz, where the macro is unilateral and mu is 1/abs(S22).
      - minor
      - The 1.1 budget holds from 3 to 60 GHz; below 3 GHz the specification's limit of 1 stands.
      - stability rows
-     - MU_STATE
+     - above 1 everywhere, 1.049 least (ss_cold, 1 GHz); from 3 GHz up 1.058 differential and 1.069 common mode least, under the 1.1 budget (run G)
+
+Budgets
+-------
+
+Each budget line of the plan against the present design. Run G is ``signoff run
+signoff/vga24.toml`` inside the clean-clone CI run of commit 7c11872 (2026-12-23), with the core
+extracted, and run H ``signoff run signoff/vga_core.toml`` in the same CI run. The model
+testbench's figures are at tt, trim code 8, gain code 000, unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 30 18
+
+   * - Quantity
+     - Budget
+     - Present
+     - State
+   * - Stage 1 gm times boost, 24 GHz, per side
+     - at least 22 mS
+     - 15.95 mS (model testbench, run G)
+     - missed
+   * - Stage 2 gm times boost times share at code 000, per side
+     - at least 9.5 mS
+     - 8.38 mS (run G)
+     - missed
+   * - Gate-loop resonance and boost at 24 GHz
+     - stage 1: 30 to 34 GHz, at least 1.5; stage 2: near 1.3
+     - stage 1 38.7 GHz and 1.10; stage 2 31.9 GHz and 1.18 (run G)
+     - missed, gate coils as landed (W2)
+   * - Gate over pin voltage at the input, 22 to 26 GHz
+     - at least 0.8, flat within 0.4 dB
+     - 0.998, 0.976 and 0.959, flat within 0.34 dB (run G)
+     - met
+   * - Tank centres
+     - near 22.5 and 25.5 GHz, each within 2.5% over process, temperature and trim
+     - stage 1 23.99 GHz, stage 2 24.39 GHz at tt; 23.70 to 24.21 GHz in stage 1 and 24.22 to 24.48 GHz in stage 2 over the four corners (run G)
+     - missed, one narrow band (W3)
+   * - Gain at 22 and 26 GHz against 24 GHz, code 000
+     - at least -3 dB (goal -1.5 dB)
+     - -8.94 dB at tt, -9.85 dB (ss, -40 C) worst (band row, run G)
+     - missed, open
+   * - Gain sensitivity to the stage current
+     - at most 1.5 dB per dB
+     - 2.90 dB per dB at tt, 2.59 to 3.00 over the corners (run G)
+     - missed
+   * - Maximum gain after trim, 27 C, 1.2 V
+     - 14.0 +/- 0.3 dB
+     - 14.41 dB (trim testbench, run G)
+     - met
+   * - Trimmed gain over 12 mismatch samples, -40 and 125 C
+     - 12.5 to 15.5 dB
+     - 12.87 to 15.98 dB at -40 C and 14.04 to 15.18 dB at 125 C in eleven samples, 17.72 dB in sample 10 at -40 C (run G)
+     - missed, open
+   * - Drift after trim, supply at 27 C / temperature
+     - +/- 0.6 dB / +/- 0.9 dB
+     - -0.90 and +0.20 dB / -0.04 and -0.10 dB at tt (run G)
+     - supply missed at 1.08 V, temperature met
+   * - Trim step, any code
+     - at most 0.6 dB
+     - 0.61 dB at code 0 of the ff part (data/trim_table.csv)
+     - missed by 0.01 dB
+   * - CS VDS above VDSAT
+     - at least 80 mV
+     - 107.1 mV least (run G)
+     - met
+   * - Gain range, 000 to 111
+     - about 17.7 dB at tt, at least 16.5 dB at every corner
+     - 17.15 dB at tt, 16.43 dB (ss_hot) least (run G)
+     - missed by 0.07 dB at ss_hot; the specification's 15 dB met
+   * - Least mu, differential and common mode
+     - 1.1 from 3 to 60 GHz; from 1 to 3 GHz set by the load coils (1.05)
+     - from 3 GHz up 1.058 differential and 1.069 common mode least; from 1 GHz 1.049 and 1.069 (runs G and H)
+     - missed from 3 GHz up; above 1 everywhere
+   * - Noise figure of the input pair alone, tt and ss_hot
+     - 4.5 dB, 5.5 dB
+     - 3.12 dB, 4.43 dB (``make noise``, commit ff84695, the present design)
+     - met
+   * - Noise figure, 24 GHz, tt and ss_hot
+     - 6.5 dB, 7.7 dB
+     - 7.88 dB, 10.86 dB (run G)
+     - missed, open at ss_hot
+   * - Share of the added noise in the stage-1 cascodes, tt
+     - under 15%
+     - 22.5% (``make noise``; stage 2 38.8%, stage-1 CS 20.5%, stage-1 load 14.4%)
+     - missed
+   * - Reference current in DAC units, trim span
+     - about 22 LSB, at least the untrimmed spread at 27 C plus 1 dB
+     - 40 LSB; the span at tt is 7.6 dB (10.06 to 17.69 dB) against an untrimmed spread of 5.9 dB at 27 C (ss 9.63 to ff 15.53 dB at code 6, data/trim_table.csv)
+     - met for the span; the LSB count follows the sensitivity, which stays near 2.8 dB per dB
+   * - Supply current, trim 15
+     - 17.5 mA (about 13 mA at tt, trim 6)
+     - 12.73 mA worst, 11.81 mA at tt (run G)
+     - met
+   * - Power-down current, 125 C
+     - 2 uA
+     - 1.24 uA worst (run G)
+     - met
+   * - Wake-up
+     - 100 ns
+     - 97.1 ns at tt, 120.4 (ss_cold) ns worst (run G)
+     - missed, the specification's 200 ns met
+   * - Input 1 dB compression (model)
+     - -20 dBm
+     - -15.26 dBm worst (run G)
+     - met
+   * - Model against transistors
+     - 0.5 dB
+     - 0.011 dB worst (run G)
+     - met
+   * - CI on 8 cores, clean clone
+     - 30 min, at most 40
+     - 47 minutes (the CI run of commit 7c11872)
+     - missed

@@ -190,10 +190,10 @@ stage-1 gate to vbias1, which resonates the input capacitance and carries the bi
 and gave 6.41 dB at tt, trim 6, in a scratch run of the extracted macro (2026-12-23). That
 design gave 20.2 dB at trim 6, far above what the DAC can trim to 14 dB, and the gain had to
 come down. Lowering the stage-1 load shunt to an rppd of 270 ohm, which also keeps the ss part
-within 0.5 dB from -40 to 125 C at a held code, leaves 7.83 dB at tt and 10.79 dB at ss_hot
-at the trimmed codes (trim bench, 2026-12-23). The input pair alone gives 3.17 dB at tt and
-4.47 dB at ss_hot (``make noise``), inside its budget. What is left is stage 2 (40% of the
-added noise at tt, 50% at ss_hot) and the stage-1 cascodes (22%). A coupling capacitor of
+within 0.5 dB from -40 to 125 C at a held code, leaves 7.88 dB at tt and 10.86 dB at ss_hot
+at the trimmed codes (run G of the README, commit 7c11872). The input pair alone gives 3.12 dB at tt and
+4.43 dB at ss_hot (``make noise``), inside its budget. What is left is stage 2 (39% of the
+added noise at tt, 49% at ss_hot) and the stage-1 cascodes (22% and 20%). A coupling capacitor of
 7 to 9 um with a 0.2 nH coil gives up to 9 dB of passive voltage gain at the gate and 5.6 to
 6.1 dB at tt, but the match then peaks sharply below 22 GHz, so it was not taken.
 

@@ -4,7 +4,8 @@ vga24 is a trimmed 24 GHz variable-gain amplifier hard macro in IHP SG13G2 for t
 chain of a 22 to 26 GHz short-range radar. It is a two-stage differential NMOS cascode. Each
 cascode gate returns to its bias through a coil that resonates with the gate capacitance above
 the band (gate-inductive gain boosting), which raises the stage's effective transconductance at
-24 GHz. Each gate coil carries its own damping resistor. Stage 2 steers part of its signal
+24 GHz. Each gate coil carries its own damping resistor, and a shunt coil from each stage-1
+gate to its bias line resonates the input capacitance for noise. Stage 2 steers part of its signal
 current into the supply under a 3-bit thermometer code, a constant-gm reference biases both
 stages, and a 4-bit binary DAC adds a trim current so that production trim sets the maximum
 gain from one tester measurement. Power-down pulls every RF gate to vss and cuts the start-up.
@@ -41,40 +42,47 @@ and compares it with the extracted macro at the trim code that the procedure ret
 
 | Figure | tt | Worst corner | Row | Limit | State | Made from |
 |---|---|---|---|---|---|---|
-| mu_min | 1.065 | 1.049 (ss_cold, ff_cold) | stability, stability_temperature | at least 1 | met | extracted |
-| mu_cm_min | 1.087 | 1.071 (ss, -40 C) | stability_common_mode | at least 1 | met | extracted |
-| headroom_mv | 244.5 | 93.8 (ss, 125 C) | headroom | at least 80 mV | met | extracted |
-| growth | 0.0063 | 0.0136 (ss, -40 C) | kick_growth | at most 0.3 | met | extracted |
-| decay | 0.032 | 0.050 (ss, 27 C) | kick_decay | at most 0.5 | met | extracted |
-| gain_db (trimmed) | 15.01 | 12.44 (ss_hot, 125 C) | gain_trimmed | 12 to 16 dB | met | extracted |
-| gain_db (trimmed, 1.08 and 1.32 V) | 13.99, 15.29 | 13.42 (ss, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | met | extracted |
-| gain_db (trimmed, 12 samples) | 10.28 to 17.56 at -40 C, 13.87 to 15.94 at 125 C | | gain_trimmed_mismatch | 12 to 16 dB | open | extracted |
-| gain_untrimmed_db | 15.01 | 9.39 (ss, -40 C) to 16.22 (ff, 27 C) | gain_untrimmed | printed | | extracted |
-| range_db | 23.13 | 21.75 (ss_hot) | gain_range | at least 15 dB | met | extracted |
+| mu_min | 1.065 | 1.049 (ss, -40 C) | stability, stability_temperature | at least 1 | met | extracted |
+| mu_cm_min | 1.086 | 1.069 (ss, -40 C) | stability_common_mode | at least 1 | met | extracted |
+| headroom_mv | 256.8 | 107.1 (ss, 125 C) | headroom | at least 80 mV | met | extracted |
+| growth | 0.0010 | 0.0014 (tt, -40 C) | kick_growth | at most 0.3 | met | extracted |
+| decay | 0.043 | 0.062 (ss, 27 C) | kick_decay | at most 0.5 | met | extracted |
+| gain_db (trimmed) | 14.41 | 12.48 (ss, -40 C) | gain_trimmed | 12 to 16 dB | met | extracted |
+| gain_db (trimmed, 1.08 and 1.32 V) | 13.50, 14.61 | 12.93 (ss, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | met | extracted |
+| gain_db (trimmed, 12 samples) | 12.87 to 17.72 at -40 C, 14.04 to 15.18 at 125 C | 17.72 (sample 10, -40 C) | gain_trimmed_mismatch | 12 to 16 dB | open | extracted |
+| gain_untrimmed_db | 13.39 | 8.10 (ss, -40 C) to 15.34 (ff, -40 C) | gain_untrimmed | printed | | extracted |
+| range_db | 17.15 | 16.43 (ss_hot) | gain_range | at least 15 dB | met | extracted |
+| band_db | -8.94 | -9.85 (ss, -40 C) | band | at least -3 dB | open | extracted |
 | steps_monotonic | 1 | 1 | gain_steps_monotonic | stretch | met | extracted |
-| nf_db | 10.49 | 13.58 (ss_hot) | noise_figure | at most 8 dB | open | extracted |
-| settle_ns | 84.9 | 105.3 (ss_cold) | wake_up | at most 200 ns | met | extracted |
-| gain_db (wake) | 14.91 | 12.13 (ss_hot) | function_tt, function | 12 to 16 dB | met | extracted |
-| idd_ma | 12.69 | 13.66 (ff_cold) | supply_current | at most 20 mA | met | extracted |
-| ipd_ua | 0.340 (125 C) | 1.278 (ff_cold, 125 C) | power_down_current | at most 5 uA | met | extracted |
-| iref_ratio | 1.000 | 0.99994 (tt) | startup | 0.9 to 1.1 | met | schematic |
-| gain_error_db | 0.007 | 0.025 (ff_cold) | model_gain | at most 1 dB | met | model and extracted |
-| p1db_dbm | -14.4 | -14.9 (ss_cold) | model_p1db | stretch, at least -22 dBm | met | model |
+| nf_db | 7.88 | 10.86 (ss_hot) | noise_figure | at most 8 dB | open at ss_hot | extracted |
+| settle_ns | 97.1 | 120.4 (ss_cold) | wake_up | at most 200 ns | met | extracted |
+| off_db (wake) | -101.6 | -96.7 (ss_hot) | wake testbench check | under -20 dB | met | extracted |
+| gain_db (wake) | 14.46 | 12.52 (ss_cold) | function_tt, function | 12 to 16 dB | met | extracted |
+| idd_ma | 11.81 | 12.73 (ff_cold) | supply_current | at most 20 mA | met | extracted |
+| ipd_ua | 0.331 (125 C) | 1.242 (ff_cold, 125 C) | power_down_current | at most 5 uA | met | extracted |
+| iref_ratio | 0.99998 | 0.99998 (tt) to 1.00001 | startup | 0.9 to 1.1 | met | extracted core, schematic reference and DAC |
+| gain_error_db | 0.005 | 0.011 (ff_cold) | model_gain | at most 1 dB | met | model and extracted |
+| p1db_dbm | -14.9 | -15.3 (ss_cold) | model_p1db | stretch, at least -22 dBm | met | model |
 | core mu_min | 1.065 | 1.049 (ss_cold) | core_stability (signoff/vga_core.toml) | at least 1 | met | extracted |
 
 "Extracted" figures simulate the core extracted from its layout (build/vga_core.gds,
 capacitance only) inside the macro, whose coils, resistors, capacitors, reference and DAC are
-simulated from their schematics. The start-up row simulates the reference, DAC and mirror from
-their schematics. tt is 1.2 V and 27 C unless a temperature or supply is given. Every figure is
-from `signoff run signoff/vga24.toml` (core_stability from `signoff run signoff/vga_core.toml`)
-on 2026-12-23 at commit e43f6df, which ended SIGNOFF OPEN with only the pending rows failing
-and both planted faults caught, and SIGNOFF PASS. Later commits add documents, plots, records
-and a printed noise share to the model testbench, and change no cell or judged figure.
+simulated from their schematics. tt is 1.2 V and 27 C unless a temperature or supply is given,
+and ss at -40 C is the ss_hot and ss_cold corners' common point. Every figure is from run G,
+`signoff run signoff/vga24.toml` inside the clean-clone CI run of commit 7c11872 on 2026-12-23
+(core_stability from run H, `signoff run signoff/vga_core.toml` in the same CI run). Run G ended
+SIGNOFF OPEN with only the pending rows failing (band, noise_figure, gain_trimmed_mismatch) and
+both circuit faults caught, and run H SIGNOFF PASS with the layout fault caught. The CI run
+took 47 minutes on 8 cores. Later commits change documents and the pending list's text only.
+
+The trimmed gain at a sign-off corner is the trim table's own entry, because the table is
+generated on the process corners that CI judges, so those rows prove little about the
+procedure. The twelve mismatch samples and the crossings (doc/crossings.rst) are the dies the
+table was not built on, and their misses stand in signoff/pending.
 
 The rows still open, with their best figures and attempts, are in signoff/pending, which CI
 prints. The datasheet (doc/datasheet.rst) gives the same figures with the model's beside the
-transistors', the transistors' input 1 dB compression from `make compression` (-8.2 dBm at
-tt, against -14.4 dBm from the model), the power-down current by block and the plots.
+transistors', the power-down current by block and the plots.
 
 The drawn core (doc/vga_core.png) is 156.39 um by 42.80 um. `signoff run signoff/vga_core.toml`
 judges its DRC, LVS, extraction and the core_stability row.
