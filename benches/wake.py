@@ -47,9 +47,8 @@ def main():
             f"{sweep.fixture(TONE)}" + "\n".join(lines) + "\n.end\n")
     found = sweep.values(spice.run(deck, folder, name="wake", minutes=minutes))
 
-    for name in ("die_iref", "die_drain"):
-        if found.get(name) != reference[name]:
-            sys.exit(f"the wake run is not the trimmed die: {name} {found.get(name)} against {reference[name]}")
+    # the wake deck repeats the signature but not the tester's measurement
+    sweep.same_die(found, reference, names=("die_iref", "die_drain"))
     settle_ns, gain_db = measure.settle(folder / "wake.dat", "vout", "vin", RELEASE_NS, sweep.FREQUENCY)
     if abs(gain_db - found["gain_ac"]) > 1:
         sys.exit(f"the settled envelope gives {gain_db:.2f} dB but AC gives {found['gain_ac']:.2f} dB")

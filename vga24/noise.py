@@ -26,7 +26,6 @@ from pathlib import Path
 
 from vga24 import measure, spice, sweep
 
-T0 = 290.0
 GROUPS = ("stage1_cs", "stage1_cascode", "stage1_gate", "stage1_load", "input", "stage2", "rest")
 SOURCE = "rsrc"
 SOURCE_OHM = 100.0
@@ -282,7 +281,7 @@ class Split:
 
     def _figure(self, density):
         # the source's own noise at the run's temperature, referred to 290 K as measure.nf_db does
-        return 10 * math.log10(1 + density / (self.source * T0 / self.kelvin))
+        return 10 * math.log10(1 + density / (self.source * measure.T0 / self.kelvin))
 
     def nf_db(self):
         return self._figure(self.added)

@@ -177,9 +177,9 @@ def trim_code(folder, header, netlist, temp, vdd):
     return trim.choose(reference["s21_reference"], trim.load_table(TABLE)), reference
 
 
-def same_die(found, reference):
+def same_die(found, reference, names=DIE):
     """Fails unless a later run printed the reference's die signature exactly."""
-    for name in DIE:
+    for name in names:
         if found.get(name) != reference[name]:
             raise RuntimeError(f"the judged run is not the measured die: {name} {found.get(name)} "
                                f"against {reference[name]}")
