@@ -1,9 +1,11 @@
 PYTHON ?= python3
 CONFIG := signoff/vga24.toml
 
-.PHONY: all layout extract picture tables trim-table check-tables sim share bias test unit signoff crossings compression noise plots leakage clean
+.PHONY: all compile layout extract picture tables trim-table check-tables sim share bias test unit signoff signoff-macro signoff-core crossings compression noise plots leakage clean
 
-all: check-tables
+all: check-tables compile
+
+compile:
 	$(PYTHON) -m compileall -q vga24 benches
 	signoff validate $(CONFIG)
 
@@ -46,8 +48,13 @@ share:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the two configurations are independent, so make -j runs them side by side
+signoff: signoff-macro signoff-core
+
+signoff-macro: layout compile
 	signoff run $(CONFIG)
+
+signoff-core: layout
 	signoff run signoff/vga_core.toml
 
 test: all unit signoff

@@ -33,16 +33,16 @@ xcore in1p in1n out1p out1n cas1p cas1n in2p in2n outp outn cas2p cas2n
 xcinp inp in1p cap_cmim w=30u l=30u
 xcinn inn in1n cap_cmim w=30u l=30u
 
-xrfeed1 iref vbias1 0 rppd w=0.5u l=3.7u b=0
-xrfeed2 iref vbias2 0 rppd w=0.5u l=3.7u b=0
-xcvb1 vbias1 0 cap_cmim w=30u l=30u
-xcvb2 vbias2 0 cap_cmim w=30u l=30u
+xrfeed1 iref vbias1 0 rppd w=0.5u l=1.85u b=0
+xrfeed2 iref vbias2 0 rppd w=0.5u l=1.85u b=0
+xcvb1 vbias1 0 cap_cmim w=15u l=15u
+xcvb2 vbias2 0 cap_cmim w=15u l=15u
 
 xlin1p in1p vbias1 0 coil l=300p
 xlin1n in1n vbias1 0 coil l=300p
 
-xrg2p vbias2 in2p 0 rppd w=0.5u l=19u b=0
-xrg2n vbias2 in2n 0 rppd w=0.5u l=19u b=0
+xrg2p vbias2 in2p 0 rppd w=0.5u l=7.6u b=0
+xrg2n vbias2 in2n 0 rppd w=0.5u l=7.6u b=0
 
 xlload1p vdd out1p 0 coil l=222p
 xlload1n vdd out1n 0 coil l=222p

@@ -10,12 +10,22 @@ sys.path.insert(0, str(ROOT))
 
 from vga24 import measure, spice, sweep  # noqa: E402
 
-RELEASE_NS = 10
-WINDOW_NS = 230
+RELEASE_NS = 4
 OFF_LIMIT_DB = -20
 
+# the record proves settling up to 20 ns before its end, 100 ns after release, which is the
+# wake-up budget. it is not longer because this transient sets the length of CI, and a part
+# that settles later fails here even though the specification allows 200 ns
+WINDOW_NS = 120
+# the record's last 20 ns must agree with AC at the same codes, so that a drift too slow to
+# show inside the window cannot pass as the final value
+FINAL_AC_DB = 0.25
+STEP_PS = 1.25
+FIXED_SHARE = 0.99
+TONE_HZ = measure.prewarped(sweep.FREQUENCY, STEP_PS * 1e-12)
+
 # -40 dBm available from 100 ohm differential is 8.94 mV of EMF amplitude
-TONE = "vsrc srcd 0 dc 0 ac 1 sin(0 8.94m 24e9)"
+TONE = f"vsrc srcd 0 dc 0 ac 1 sin(0 8.94m {TONE_HZ:.6e})"
 
 
 def main():
@@ -34,10 +44,10 @@ def main():
     lines.append(f"alterparam vdd = {vdd}")
     lines += ["alterparam asleep = 1", f"alterparam release = {RELEASE_NS}n"]
     lines += sweep.settings(code, [0, 0, 0], 0, temp)
-    # gear integration damps the tanks numerically (1 dB of envelope at 2 ps steps). the trapezoidal
-    # rule does not, but it tunes them low by about (w h)^2 / 12, which read the narrow response
-    # 0.46 dB under AC at ss, 125 C with 1.5 ps steps and 0.31 dB with 1.25 ps
-    lines += ["option method=trap", "save inp inn outp outn", f"tran 1.25p {stop_ns}n 0 1.25p",
+    # the trapezoidal rule, because gear damps the tanks numerically (1 dB of envelope at 2 ps).
+    # at a fixed step it is the bilinear transform, which tunes the tanks low by about (w h)^2 / 12,
+    # so the tone is set below 24 GHz by that warping and the envelope reads the circuit at 24 GHz
+    lines += ["option method=trap", "save inp inn outp outn", f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p",
               "let vin = v(inp) - v(inn)", "let vout = v(outp) - v(outn)", "wrdata wake.dat vin vout",
               "alterparam asleep = 0"]
     lines += sweep.settings(code, [0, 0, 0], 0, temp)
@@ -49,12 +59,18 @@ def main():
 
     # the wake deck repeats the signature but not the tester's measurement
     sweep.same_die(found, reference, names=("die_iref", "die_drain"))
-    settle_ns, gain_db = measure.settle(folder / "wake.dat", "vout", "vin", RELEASE_NS, sweep.FREQUENCY)
-    if abs(gain_db - found["gain_ac"]) > 1:
-        sys.exit(f"the settled envelope gives {gain_db:.2f} dB but AC gives {found['gain_ac']:.2f} dB")
+    record = measure.read_wrdata(folder / "wake.dat")
+    share = measure.fixed_step_share(record.scale, RELEASE_NS * 1e-9, STEP_PS * 1e-12)
+    if share < FIXED_SHARE:
+        sys.exit(f"only {share:.1%} of the steps after release are {STEP_PS} ps, and the tone's "
+                 f"prewarping holds only at a fixed step")
+    settle_ns, gain_db = measure.settle(folder / "wake.dat", "vout", "vin", RELEASE_NS, TONE_HZ)
+    if abs(gain_db - found["gain_ac"]) > FINAL_AC_DB:
+        sys.exit(f"the envelope at the end of the record gives {gain_db:.3f} dB but AC gives "
+                 f"{found['gain_ac']:.3f} dB, so the record ends before the output has settled")
 
     # an output that never shut off would otherwise pass with a settling time of zero
-    off_db = measure.off(folder / "wake.dat", "vout", RELEASE_NS, sweep.FREQUENCY)
+    off_db = measure.off(folder / "wake.dat", "vout", RELEASE_NS, TONE_HZ)
     if not off_db < OFF_LIMIT_DB:
         sys.exit(f"the output envelope before pd release is {off_db:.2f} dB of its final value, "
                  f"power-down must hold it under {OFF_LIMIT_DB} dB")
@@ -64,6 +80,7 @@ def main():
     print(f"settle_ns = {settle_ns:.3f}")
     print(f"gain_db = {gain_db:.4f}")
     print(f"off_db = {off_db:.4f}")
+    print(f"fixed_step_share = {share:.4f}")
 
 
 if __name__ == "__main__":

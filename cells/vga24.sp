@@ -11,12 +11,14 @@ xcinp inp in1p cap_cmim w=30u l=30u
 xcinn inn in1n cap_cmim w=30u l=30u
 
 * CS gate bias
-* each stage has its own feed (2 kohm) and decoupling from the replica node, so
-* the stages share no high-impedance bias line
-xrfeed1 iref vbias1 vss rppd w=0.5u l=3.7u b=0
-xrfeed2 iref vbias2 vss rppd w=0.5u l=3.7u b=0
-xcvb1 vbias1 vss cap_cmim w=30u l=30u
-xcvb2 vbias2 vss cap_cmim w=30u l=30u
+* each stage has its own feed (1 kohm) and decoupling from the replica node, so
+* the stages share no high-impedance bias line. the wake-up is set by the charge
+* that iref must bring onto these lines, most of it the input coupling, so the
+* decoupling is only 0.35 pF and the feeds are short
+xrfeed1 iref vbias1 vss rppd w=0.5u l=1.85u b=0
+xrfeed2 iref vbias2 vss rppd w=0.5u l=1.85u b=0
+xcvb1 vbias1 vss cap_cmim w=15u l=15u
+xcvb2 vbias2 vss cap_cmim w=15u l=15u
 * stage-1 gate coils
 * 0.3 nH from each gate to vbias1 resonates the input capacitance near 24 GHz and
 * carries the gate bias. the gate over pin voltage is about 0.98 and within 0.4 dB from
@@ -26,9 +28,11 @@ xcvb2 vbias2 vss cap_cmim w=30u l=30u
 xlin1p in1p vbias1 vss coil l=300p
 xlin1n in1n vbias1 vss coil l=300p
 
-* 10 kohm at the stage-2 gates
-xrg2p vbias2 in2p vss rppd w=0.5u l=19u b=0
-xrg2n vbias2 in2n vss rppd w=0.5u l=19u b=0
+* 4 kohm at the stage-2 gates
+* the interstage capacitors charge through them at wake-up, and 10 kohm kept the
+* wake-up near 120 ns at ss, -40 C
+xrg2p vbias2 in2p vss rppd w=0.5u l=7.6u b=0
+xrg2n vbias2 in2n vss rppd w=0.5u l=7.6u b=0
 
 * stage 1 load tanks
 * 0.22 nH with the stage-2 input and the drawn wiring centres the tank at 24 GHz, so

@@ -135,8 +135,10 @@ Envelope under the AC gain in the wake testbench
 The trapezoidal rule tunes a tank low by about (w h)^2 / 12, 0.75% at 2 ps steps, and the narrow
 boosted response then read 1.0 to 1.9 dB under the AC gain at the ss corners, so the wake
 testbench refused its own runs there. With the rsil-loaded tanks the error at ss, 125 C was
-0.46 dB at 1.5 ps steps and 0.31 dB at 1.25 ps, which the testbench now uses, at about 60% more
-run time than at 2 ps. The function figure at ss_hot is read that much low.
+0.46 dB at 1.5 ps steps and 0.31 dB at 1.25 ps, which the testbench uses, at about 60% more
+run time than at 2 ps. Since the rule at a fixed step is the bilinear transform, the tone is now
+set below 24 GHz by exactly that warping (23.93 GHz at 1.25 ps), and the envelope agrees with AC
+within 0.03 dB at every corner.
 
 Slow transistors with fast passives
 -----------------------------------
@@ -196,6 +198,23 @@ at the trimmed codes (run G of the README, commit 7c11872). The input pair alone
 added noise at tt, 49% at ss_hot) and the stage-1 cascodes (22% and 20%). A coupling capacitor of
 7 to 9 um with a 0.2 nH coil gives up to 9 dB of passive voltage gain at the gate and 5.6 to
 6.1 dB at tt, but the match then peaks sharply below 22 GHz, so it was not taken.
+
+Noise figure with the gain moved into stage 1
+---------------------------------------------
+Stage 2 carries about half of the added noise at ss_hot, so the gain was moved into stage 1,
+which divides stage 2's noise by its own gain. Scratch AC and .noise runs of the extracted macro
+(2026-12-24, code 000, trim codes 0, 6 and 15) changed the two load shunts only:
+
+1. Stage-1 shunt 600 ohm (rppd), stage-2 shunt 130 ohm (rsil). The noise figure at ss_hot, trim
+   15, fell from 10.86 to 9.57 dB and at tt, trim 6, from 8.2 to 7.02 dB, but the range at
+   ss_hot fell to 14.8 dB, under the specification's 15 dB, and the band to -10.2 dB.
+2. Stage-1 shunt 400 ohm, stage-2 shunt 160 ohm. 10.03 dB at ss_hot, with 15.5 dB of range.
+3. Stage-1 shunt removed, stage-2 shunt 100 ohm. 8.46 dB at ss_hot, still over the limit, with
+   13.7 dB of range, a band of -13.3 dB and 20 dB at tt, trim 6, beyond what the DAC can trim.
+
+A lower stage-2 load lowers the signal that the dumps steer, while the coupling past them sets
+the floor at code 111, so the range falls with every step of gain moved forward. The gain moved
+2.4 to 2.9 dB per dB of current in each variant. None was taken, and the row stays open.
 
 Narrow band of the landed core
 ------------------------------
@@ -261,3 +280,36 @@ so that code 0 reaches 2.3 dB lower, while each part's trimmed current stays abo
 was (tt trims to code 8 instead of 4). Sample 10 now trims to code 0 but rises to 17.72 dB at
 -40 C, 3.4 dB above its 27 C gain, and the row stays open. The largest trim step is now
 0.61 dB, at code 0 of the ff part.
+
+Sample 10's reference point was run again with the mismatch of one kind of device at a time
+(2026-12-24, the present design). With the transistors' mismatch alone its tester S21 is 7.57 dB
+against 2.66 dB without it, and the resistors' mismatch moves it by 0.003 dB. The voltage across
+the reference resistor is 150 mV against 126 mV, so the reference core carries 19% more current,
+from the threshold offset of its short-channel pair. Four times the pair's width at the same
+resistor halved the current and still left 14% between the sample and the nominal die. At a
+held current the offset over the pair's drop across R does not change with the width, because
+both scale as one over the root of the area, so only more current in more area (the attempt of
+four times both, 16.04 dB at an earlier design) or a longer pair, which no longer tracks the CS
+devices' gm over temperature, would cut it.
+
+Wake-up set by the charge on the bias lines
+-------------------------------------------
+The output took 120.4 ns at ss, -40 C to settle within 1 dB (run G). A transient of the
+extracted macro without the tone (ss_cold, trim 15, 2026-12-24) showed the reference's vbp within
+4 mV after 44 ns, but the replica node and both CS gate-bias lines only after 110 ns. The reference
+current (about 150 uA) had to bring roughly 7 pF onto those lines: 1.35 pF of decoupling on each,
+the 1.4 pF input coupling capacitors through the stage-1 gate coils, and the interstage capacitors
+through 10 kohm at the stage-2 gates. With the decoupling cut to 0.35 pF, the feeds to 1 kohm and
+the stage-2 gate resistors to 4 kohm, the supply current came within 4.2% of its final value (1 dB
+of gain at 2.9 dB per dB) after 69 ns instead of 115 ns. The least mu stayed 1.049 differential
+and 1.069 common mode, and the held gain moved by at most 0.2 dB, for which the trim table was
+rebuilt. The wake-up is now 57.7 ns at tt and 71.6 ns at ss_cold.
+
+Coarser steps in the wake transient
+-----------------------------------
+To shorten CI, the wake transient was run at 2.5 ps steps with the tone prewarped for the
+trapezoidal rule (ss_cold, 2026-12-24). The rule's truncation-error control then took 1.85 ps
+steps (median) instead of 2.5 ps, so the prewarping no longer matched the step, and the 240 ns
+record took 33 minutes, no shorter than at 1.25 ps. The testbench keeps 1.25 ps, where every step
+after the release is 1.25 ps, with the tone prewarped, and its record ends 120 ns after the release
+instead of 230 ns.

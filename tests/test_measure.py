@@ -814,3 +814,47 @@ def test_nf_cli_on_ngspice_divider():
                    "--out", "v(out)", "--freq", 30e9, "--temp", 27).returncode != 0
     assert run_cli("nf", CASES / "noise_divider.dat", CASES / "ac_divider.dat",
                    "--out", "v(out)", "--freq", 24e9, "--temp", 27, "--rs", 400).returncode != 0
+
+
+def trapezoidal_tank(step, centre=24.6e9, quality=8.0):
+    """A parallel tank's transfer as the trapezoidal rule at a fixed step integrates it."""
+    from scipy.signal import bilinear
+    omega = 2 * np.pi * centre
+    analog = ([omega / quality, 0.0], [1.0, omega / quality, omega ** 2])
+    digital = bilinear(*analog, fs=1.0 / step)
+
+    def response(numerator, denominator, s):
+        return np.polyval(numerator, s) / np.polyval(denominator, s)
+    return (lambda freq: abs(response(*analog, 2j * np.pi * freq)),
+            lambda freq: abs(response(*digital, np.exp(2j * np.pi * freq * step))))
+
+
+@pytest.mark.parametrize("step", [1.25e-12, 2.5e-12, 4e-12])
+def test_prewarped_tone_sees_the_analog_response(step):
+    analog, integrated = trapezoidal_tank(step)
+    assert integrated(measure.prewarped(24e9, step)) == pytest.approx(analog(24e9), rel=1e-9)
+    # the unwarped tone reads the tank off its true response
+    assert abs(20 * math.log10(integrated(24e9) / analog(24e9))) > 0.1
+
+
+def test_prewarped_lies_below_the_tone():
+    assert measure.prewarped(24e9, 2.5e-12) == pytest.approx(23.7217e9, rel=1e-5)
+    assert measure.prewarped(24e9, 1e-15) == pytest.approx(24e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("freq, step", [(24e9, 0.0), (0.0, 2.5e-12), (24e9, float("nan")), (24e9, 11e-12)])
+def test_prewarped_refuses_bad_input(freq, step):
+    with pytest.raises(MeasureError):
+        measure.prewarped(freq, step)
+
+
+def test_fixed_step_share_counts_only_after_the_time():
+    time = np.concatenate((np.arange(0, 100) * 0.5e-12, 49.5e-12 + np.arange(1, 301) * 1.25e-12))
+    assert measure.fixed_step_share(time, 50e-12, 1.25e-12) == 1.0
+    assert measure.fixed_step_share(time, 0.0, 1.25e-12) == pytest.approx(300 / 399)
+    assert measure.fixed_step_share(time, 50e-12, 2.5e-12) == 0.0
+
+
+def test_fixed_step_share_without_steps_fails():
+    with pytest.raises(MeasureError):
+        measure.fixed_step_share(np.arange(10) * 1e-12, 1e-9, 1e-12)

@@ -206,6 +206,29 @@ def envelope_settling(time, output, inp, release, freq):
     return {"settle_ns": float(settle_time / NS), "gain_db": 20 * math.log10(final_out / final_in)}
 
 
+def prewarped(freq, step):
+    """The tone frequency that the trapezoidal rule at a fixed step maps onto freq (Hz, s).
+
+    With a fixed step h the rule is the bilinear transform, so a linear circuit driven at f
+    responds as it does in AC at tan(pi f h) / (pi h). A tone at the frequency returned here
+    therefore sees the circuit's response at freq.
+    """
+    if not (math.isfinite(freq) and freq > 0 and math.isfinite(step) and step > 0):
+        raise MeasureError(f"frequency {freq} Hz and step {step} s must be positive and finite")
+    if freq * step >= 0.25:
+        raise MeasureError(f"step {step / 1e-12:.3g} ps leaves fewer than four points a period at {freq:.4g} Hz")
+    return math.atan(math.pi * freq * step) / (math.pi * step)
+
+
+def fixed_step_share(time, after, step, tolerance=1e-3):
+    """Share of the time steps that end after `after` and equal `step` within a relative tolerance."""
+    time = np.asarray(time, float)
+    steps = np.diff(time)[time[1:] > after]
+    if not steps.size:
+        raise MeasureError(f"the record holds no step after {after / NS:.4g} ns")
+    return float(np.mean(np.abs(steps - step) <= tolerance * step))
+
+
 def settle(path, output, inp, release_ns, freq):
     """(settle_ns, gain_db) from a wrdata transient file, the release time in ns."""
     record = read_wrdata(path)

@@ -31,7 +31,7 @@ WINDOW_DB = (12, 16)
 TT = "tt, 27 C, 1.2 V"
 GAIN_SWEEP = (161, 20e9, 28e9)
 NOISE_SWEEP = (41, 22e9, 26e9)
-TRIM_BENCH_NF_DB = 7.83
+TRIM_BENCH_NF_DB = 7.94
 NF_TOLERANCE_DB = 0.05
 ENVELOPE_FLOOR_DB = -40
 RUN_NOTE = "run.txt"
@@ -312,7 +312,7 @@ def wake_envelope(folder, output=DOC / "wake_envelope.png"):
     if "settle_ns" not in printed:
         raise PlotError(f"{point}/command.log holds no settle_ns")
     record = measure.read_wrdata(path)
-    centres, amplitude = measure.envelope(record.scale, record.real("vout"), sweep.FREQUENCY)
+    centres, amplitude = measure.envelope(record.scale, record.real("vout"), wake.TONE_HZ)
     final = np.mean(amplitude[centres >= centres[-1] - measure.FINAL_WINDOW])
     with np.errstate(divide="ignore"):
         level = 20 * np.log10(amplitude / final)
