@@ -54,8 +54,9 @@ signoff: signoff-macro signoff-core
 signoff-macro: layout compile
 	signoff run $(CONFIG)
 
+# two cores, so that the macro's run keeps the rest
 signoff-core: layout
-	signoff run signoff/vga_core.toml
+	signoff run -j 2 signoff/vga_core.toml
 
 test: all unit signoff
 

@@ -2,18 +2,19 @@ vga24 kick response of the gate-coil loops
 .include cells/vga24.sp
 .include benches/harness.sp
 
-.param g1=0 g2=0 g3=0 kick=0
+.param kick=0
 
 xsupply vdd 0 supply
 xdut inp inn outp outn gain1 gain2 gain3 trim0 trim1 trim2 trim3 pd vdd 0 vga24
 vpd pd 0 0
-vg1 gain1d 0 {g1*vdd}
+* gain (0 to 3, the thermometer code's number of ones) is a point of the rows too
+vg1 gain1d 0 {gain >= 1 ? vdd : 0}
 rg1 gain1d gain1 1k
-vg2 gain2d 0 {g2*vdd}
+vg2 gain2d 0 {gain >= 2 ? vdd : 0}
 rg2 gain2d gain2 1k
-vg3 gain3d 0 {g3*vdd}
+vg3 gain3d 0 {gain >= 3 ? vdd : 0}
 rg3 gain3d gain3 1k
-* trim (0 for code 0, 1 for code 15) is a point of the rows, so that the two codes run apart
+* trim (0 for code 0, 1 for code 15) is a point of the rows, so that the codes run apart
 vtrim trimd 0 {trim*vdd}
 rt0 trimd trim0 1k
 rt1 trimd trim1 1k
@@ -43,26 +44,18 @@ set nodep = ( xdut.cas1p xdut.xcore.drain1p xdut.out1p xdut.cas2p xdut.xcore.dra
 set noden = ( xdut.cas1n xdut.xcore.drain1n xdut.out1n xdut.cas2n xdut.xcore.drain2n )
 save xdut.cas1p xdut.cas1n xdut.xcore.drain1p xdut.xcore.drain1n xdut.out1p xdut.out1n xdut.cas2p xdut.cas2n xdut.xcore.drain2p xdut.xcore.drain2n
 option noinit
-foreach g 0 1 2 3
-  let on1 = $g >= 1
-  let on2 = $g >= 2
-  let on3 = $g >= 3
-  foreach k 1 2 3 4 5
-    alterparam g1 = $&on1
-    alterparam g2 = $&on2
-    alterparam g3 = $&on3
-    alterparam kick = $k
-    reset
-    * every run starts from its own operating point, so no kick sees the tail
-    * of another. the trapezoidal rule adds no numerical damping, which gear
-    * does, so a weakly damped ring is not hidden. at 4 ps steps it reads the
-    * damping of a 50 GHz ring about 30% low, the safe side
-    option method=trap
-    tran 4p 5.8n 0 4p
-    let dm = v($nodep[$k]) - v($noden[$k])
-    let cm = (v($nodep[$k]) + v($noden[$k]))/2
-    wrdata kick_g{$g}_{$names[$k]}.dat dm cm
-  end
+foreach k 1 2 3 4 5
+  alterparam kick = $k
+  reset
+  * every run starts from its own operating point, so no kick sees the tail
+  * of another. the trapezoidal rule adds no numerical damping, which gear
+  * does, so a weakly damped ring is not hidden. at 4 ps steps it reads the
+  * damping of a 50 GHz ring about 30% low, the safe side
+  option method=trap
+  tran 4p 5.8n 0 4p
+  let dm = v($nodep[$k]) - v($noden[$k])
+  let cm = (v($nodep[$k]) + v($noden[$k]))/2
+  wrdata kick_{$names[$k]}.dat dm cm
 end
 quit
 .endc
