@@ -58,7 +58,7 @@ Gain and trim codes
 Gain is the differential output voltage over the differential input voltage at the pins, with
 the 100 ohm source and 50 fF per side in place, at 24 GHz. Code 000 gives the maximum gain and
 each further bit of the thermometer code switches in one more dump cascode, so the gain falls
-by about 4.0, 6.3 and 6.8 dB per step at tt (model testbench, run G). The trim code adds 0 to
+by about 4.0, 6.3 and 6.8 dB per step at tt (model testbench, run J). The trim code adds 0 to
 15 DAC units to the 40 units of the reference current, and both stages follow it. A trim step
 moves the gain by at most 0.61 dB (data/trim_table.csv, at code 0 of the ff part).
 
@@ -79,9 +79,10 @@ Power-down and wake-up
 With pd asserted the reference, the DAC, the start-up branch and every RF gate are off. The two
 cascode-gate lines are inverters of pd, which pull to vss, the dump gates are held at vss, and
 the replica node is pulled down. After pd falls the reference starts within about 25 ns, each
-stage's gate-bias line charges through its 2 kohm feed, and the output envelope settles within
-1 dB in 97.1 ns at tt and 120.4 ns at ss, 1.08 V, -40 C (run G). Before the release the
-output lies 97 dB or more under its final value at every corner. The envelope below is from the
+stage's gate-bias line charges through its 1 kohm feed, and the output envelope settles within
+1 dB in 57.7 ns at tt and 71.6 ns at ss, 1.08 V, -40 C (run J). Most of the charge that the
+reference current brings onto the bias lines goes into the input coupling capacitors. Before the
+release the output lies 97 dB or more under its final value at every corner. The envelope below is from the
 wake testbench, which trims first and then releases pd with a 100 ps edge while a -40 dBm tone
 at 24 GHz is applied.
 
@@ -93,10 +94,10 @@ Every figure is the specification's row at every sign-off corner (tt: tt, 1.2 V,
 ss with wcs passives, 1.08 V, 125 C; ss_cold: the same at -40 C; ff_cold: ff with bcs passives,
 1.32 V, -40 C), and where the row says so also at -40, 27 and 125 C on each of them. "Extracted"
 means the macro with the extracted core, "schematic" the reference, DAC and mirror from their
-schematics, and "model" the Python model. Run G is ``signoff run signoff/vga24.toml`` and run H
-``signoff run signoff/vga_core.toml``, both inside the clean-clone CI run of commit 7c11872 on
-2026-12-23. Run G ended SIGNOFF OPEN with only the pending rows failing, and both of its planted
-faults were caught. Run H ended SIGNOFF PASS (DRC, LVS, core_stability and the layout fault).
+schematics, and "model" the Python model. Run J is ``signoff run signoff/vga24.toml`` and run K
+``signoff run signoff/vga_core.toml``, both inside the clean-clone CI run of commit b6896df on
+2026-12-24. Run J ended SIGNOFF OPEN with only the pending rows failing, and both of its planted
+faults were caught. Run K ended SIGNOFF PASS (DRC, LVS, core_stability and the layout fault).
 The trimmed gain at a sign-off corner is the trim table's own entry, since the table is built on
 the same process corners, and the mismatch samples and the crossings are the evidence for the
 procedure.
@@ -111,109 +112,109 @@ procedure.
      - Run, made from
    * - Maximum gain after trim, code held, -40, 27 and 125 C
      - 12 to 16 dB
-     - 14.41
-     - 12.48 (ss, -40 C)
-     - G, extracted
+     - 14.25
+     - 12.31 (ss, -40 C)
+     - J, extracted
    * - The same with vdd at 1.08 and 1.32 V
      - 12 to 16 dB
-     - 13.50, 14.61
-     - 12.93 (ss, 27 C, 1.08 V)
-     - G, extracted
+     - 13.35, 14.45
+     - 12.78 (ss, 27 C, 1.08 V)
+     - J, extracted
    * - The same, 12 mismatch samples at -40 and 125 C
      - 12 to 16 dB
-     - 12.87 to 17.72 at -40 C, 14.04 to 15.18 at 125 C
-     - 17.72 (tt, -40 C, sample 10), open
-     - G, extracted
+     - 12.68 to 17.53 at -40 C, 14.04 to 15.05 at 125 C
+     - 17.53 (tt, -40 C, sample 10), open
+     - J, extracted
    * - Untrimmed gain at trim code 6
      - printed
-     - 13.39
-     - 8.10 (ss, -40 C) to 15.34 (ff, -40 C)
-     - G, extracted
+     - 13.23
+     - 7.93 (ss, -40 C) to 15.16 (ff, -40 C)
+     - J, extracted
    * - Gain control range, 000 to 111
      - at least 15 dB
-     - 17.15
-     - 16.43 (ss_hot)
-     - G, extracted
+     - 17.16
+     - 16.44 (ss_hot)
+     - J, extracted
    * - Gain at 22 and 26 GHz against 24 GHz, code 000
      - at least -3 dB (project row)
-     - -8.94
-     - -9.85 (ss, -40 C), open
-     - G, extracted
+     - -8.89
+     - -9.79 (ss, -40 C), open
+     - J, extracted
    * - Gain falls at every thermometer step
      - stretch
      - yes
      - yes
-     - G, extracted
+     - J, extracted
    * - Least mu, 100 ohm differential ports, 1 to 60 GHz, every code
      - above 1
      - 1.065
      - 1.049 (ss_cold)
-     - G and H, extracted
+     - J and K, extracted
    * - Least mu, 25 ohm common-mode ports, -40, 27 and 125 C
-     - above 1 (project row)
-     - 1.086
+     - above 1 (project rows)
+     - 1.085
      - 1.069 (ss, -40 C)
-     - G, extracted
+     - J, extracted
    * - Kick growth
      - at most 0.3 (project row)
-     - 0.0010
-     - 0.0014 (tt, -40 C)
-     - G, extracted
+     - 0.0009
+     - 0.0013 (tt, -40 C)
+     - J, extracted
    * - Kick decay
      - at most 0.5 (project row)
-     - 0.043
-     - 0.062 (ss, 27 C)
-     - G, extracted
+     - 0.041
+     - 0.060 (ss, 27 C)
+     - J, extracted
    * - CS headroom above VDSAT, trim 0 and 15, every code
      - at least 80 mV (project row)
      - 256.8
      - 107.1 (ss, 125 C)
-     - G, extracted
+     - J, extracted
    * - Noise figure, 24 GHz, code 000
      - at most 8 dB
-     - 7.88
-     - 10.86 (ss_hot), open
-     - G, extracted
+     - 7.94
+     - 10.92 (ss_hot), open
+     - J, extracted
    * - Wake-up, within 1 dB after pd release
      - at most 200 ns
-     - 97.1
-     - 120.4 (ss_cold)
-     - G, extracted
+     - 57.7
+     - 71.6 (ss_cold)
+     - J, extracted
    * - Output before the release over its final value
      - under -20 dB (testbench check)
-     - -101.6
-     - -96.7 (ss_hot)
-     - G, extracted
+     - -102.0
+     - -97.0 (ss_hot)
+     - J, extracted
    * - Gain of the woken macro, trimmed
      - 12 to 16 dB
-     - 14.46
-     - 12.52 (ss_cold)
-     - G, extracted
+     - 14.24
+     - 12.28 (ss_cold)
+     - J, extracted
    * - Supply current, trim 15, highest over the gain codes
      - at most 20 mA
      - 11.81
      - 12.73 (ff_cold)
-     - G, extracted
+     - J, extracted
    * - Power-down current, 125 C
      - at most 5 uA
      - 0.331
      - 1.242 (ff_cold)
-     - G, extracted
+     - J, extracted
    * - Reference after a supply ramp and after pd release, over its good state
      - 0.9 to 1.1
-     - 0.99998
-     - 0.99998 (tt) to 1.00001
-     - G, extracted core with the reference and DAC from their schematics
+     - 0.99997
+     - 0.99997 (tt) to 1.00000
+     - J, extracted core with the reference and DAC from their schematics
    * - Model maximum gain against the transistors
      - within 1 dB
      - 0.005
      - 0.011 (ff_cold)
-     - G, model and extracted
+     - J, model and extracted
    * - Input 1 dB compression
      - at least -22 dBm (stretch)
-     - -14.9
-     - -15.3 (ss_cold)
-     - G, model
+     - -14.8
+     - -15.1 (ss_cold)
+     - J, model
 
 Rows still open, with their best figures and the attempts made, are in signoff/pending, which CI
 prints.
@@ -257,7 +258,7 @@ the die. Because the currents are read with the gates forced and the tanks with 
 ground, the maximum gain is the exact cascade of the two stages, and the model's error measures
 its bookkeeping. The steps leave out the change of stage 2's input admittance with the code.
 
-.. list-table:: Model against the extracted transistors at 24 GHz, gain code 000 (run G)
+.. list-table:: Model against the extracted transistors at 24 GHz, gain code 000 (run J)
    :header-rows: 1
 
    * - Corner
@@ -270,39 +271,39 @@ its bookkeeping. The steps leave out the change of stage 2's input admittance wi
      - Input 1 dB compression, model (dBm)
    * - tt
      - 8
-     - 14.41, 14.41
+     - 14.25, 14.25
      - 0.005
      - 4.02, 6.33, 6.87
-     - 4.02, 6.30, 6.83
-     - 7.88, 7.88
-     - -14.9
+     - 4.02, 6.30, 6.84
+     - 7.94, 7.94
+     - -14.8
    * - ss_hot
      - 15
-     - 12.63, 12.62
+     - 12.51, 12.51
      - 0.004
      - 3.84, 6.13, 6.69
-     - 3.75, 6.04, 6.63
-     - 10.87, 10.86
-     - -15.2
+     - 3.76, 6.05, 6.64
+     - 10.93, 10.92
+     - -15.1
    * - ss_cold
      - 15
-     - 12.49, 12.48
+     - 12.31, 12.31
      - 0.006
      - 3.68, 6.07, 6.88
-     - 3.68, 6.04, 6.84
-     - 7.71, 7.72
-     - -15.3
+     - 3.69, 6.04, 6.84
+     - 7.78, 7.79
+     - -15.1
    * - ff_cold
      - 4
-     - 14.36, 14.34
+     - 14.17, 14.16
      - 0.011
      - 3.78, 6.16, 6.96
      - 3.83, 6.17, 6.92
-     - 5.94, 5.95
-     - -14.5
+     - 6.00, 6.00
+     - -14.3
 
 The model's steps turn the phase by 1.4, 2.6 and 6.3 degrees at tt. In the model, stage 1
-carries 61% of the added noise at tt (the first Friis term over the sum of both, run G). The
+carries 60% of the added noise at tt (the first Friis term over the sum of both, run J). The
 boost of the gate coils is 1.10 in stage 1 and 1.18 in stage 2 at tt, the gate loops resonate
 at 38.7 and 31.9 GHz, the tanks peak at 24.0 and 24.4 GHz, and the gain moves 2.9 dB per dB of
 stage current. The model testbench also prints the split of the whole macro's added noise by
@@ -317,7 +318,7 @@ that the procedure returned for that die (6), the extracted macro compressed by 
 -8.2 dBm available from the 100 ohm source, and the model gave -14.4 dBm. ``make compression`` (benches/compression.py) applies one
 24 GHz tone per level and takes the gain as the ratio of the output and input pin voltages'
 fundamentals over the last 24 periods of a 60 ns record. A tone switched on pulls the stage-2
-gate bias, which recovers through its 10 kohm feed in about 12 ns, so shorter records read the
+gate bias, which recovered through its 10 kohm gate resistors in about 12 ns, so shorter records read the
 point low (0.4 dB at 3 ns). The small-signal gain of the record is 14.91 dB against
 15.01 dB from AC, because the trapezoidal rule at 1.25 ps tunes the narrow tank slightly low.
 The gain rises by 0.24 dB up to about -16 dBm before it falls.
@@ -443,32 +444,36 @@ The positions are the port labels of build/vga_core.gds as ``make layout`` draws
 Known limits
 ------------
 - The boosted stages are regenerative and the band is narrow. At tt, code 000 and trim 8 the
-  band within 3 dB of the 24 GHz gain runs from 23.15 to 25.15 GHz, and 22 and 26 GHz are
-  about 9 dB down (``make plots``, 2026-12-23, commit 2b34e94), so the band row (at least
-  -3 dB) is open at -9.85 dB worst (run G). Four attempts at stagger-tuned, lower-Q tanks
-  are recorded in doc/failures.rst. The load coils, outside the core, must be re-centred after
+  band within 3 dB of the 24 GHz gain runs from 23.15 to 25.17 GHz, and 22 and 26 GHz are
+  8.9 and 7.7 dB down (``make plots``, 2026-12-24), so the band row (at least -3 dB) is open
+  at -9.79 dB worst (run J). Four attempts at stagger-tuned, lower-Q tanks are recorded in
+  doc/failures.rst. The load coils, outside the core, must be re-centred after
   any change of the drawn core.
-- The gain moves about 2.6 to 3.0 dB per dB of stage current (model testbench, run G), so the
-  untrimmed gain at code 6 spans 8.10 dB (ss, -40 C) to 15.34 dB (ff, -40 C) over the corners and temperatures. Every
-  process corner trims into the window. Of the twelve mismatch samples at tt, eleven hold 12.87
-  to 15.98 dB at -40 C and 125 C, and sample 10, whose tester S21 is 5 dB above tt, trims to
-  code 0 and rises to 17.72 dB at -40 C.
+- The gain moves about 2.6 to 3.0 dB per dB of stage current (model testbench, run J), so the
+  untrimmed gain at code 6 spans 7.93 dB (ss, -40 C) to 15.16 dB (ff, -40 C) over the corners
+  and temperatures. Every process corner trims into the window. Of the twelve mismatch samples
+  at tt, eleven hold 12.68 to 15.79 dB at -40 C and 125 C, and sample 10, whose tester S21 is
+  5 dB above tt, trims to code 0 and rises to 17.53 dB at -40 C.
 - The trimmed gain at a sign-off corner is the trim table's own entry, because the table is
   generated on the same process corners that CI judges. The mismatch samples and the crossings
   are the dies the table was not built on, and their misses are listed in signoff/pending.
 - At a held code the gain moves by -0.90 and +0.20 dB at tt from 1.2 V to 1.08 and 1.32 V. The
-  least held gain (12.48 dB) is at ss, 1.08 V, -40 C.
-- The noise figure is 7.88 dB at tt and 10.86 dB at ss_hot, over the 8 dB limit there.
-  The input pair alone gives 3.12 and 4.43 dB. Stage 2 carries 39% of the added noise at tt and
-  49% at ss_hot, and the stage-1 cascodes 22% and 20% (``make noise``).
-- The wake testbench's trapezoidal rule reads the narrow response slightly under the AC gain
-  at ss, 125 C, so the function figure there is slightly pessimistic.
+  least held gain (12.31 dB) is at ss, 1.08 V, -40 C.
+- The noise figure is 7.94 dB at tt and 10.92 dB at ss_hot, over the 8 dB limit there.
+  The input pair alone gives 3.12 and 4.43 dB. Stage 2 carries 40% of the added noise at tt and
+  49% at ss_hot, and the stage-1 cascodes 22% and 20% (``make noise``, commit c795ce1). Moving
+  gain into stage 1 with its load shunts lowered the figure at ss_hot to 9.6 dB but the range
+  under 15 dB (Design failures).
+- The wake testbench follows the output for 120 ns after the release, so it proves settling up
+  to 100 ns, and a part that settles later fails it although the specification allows 200 ns.
+  Its tone is set 0.3% below 24 GHz, by the trapezoidal rule's frequency warping at its fixed
+  1.25 ps step, so that the envelope reads the circuit at 24 GHz (within 0.03 dB of AC).
 - At the crossings of the specification's ranges that no sign-off corner holds (``make
-  crossings``, commit 2b34e94), ss transistors with bcs passives at 1.08 V hold 11.33 dB at
+  crossings``, commit c795ce1), ss transistors with bcs passives at 1.08 V hold 11.55 dB at
   -40 C, under the 12 dB limit, because the stage-2 rsil load shunts are low on bcs parts and
   fall further when cold while the procedure predicts the drift of an ss or tt part, and at
   125 C leave the CS devices 48.8 mV of headroom, because R is low on bcs parts and the stage
-  current rises when hot. The noise figure misses at three of the four crossings (9.3 to
+  current rises when hot. The noise figure misses at three of the four crossings (9.4 to
   10.0 dB).
 - The input compression record is from the first drawn core (see Input compression). The
   model's gain steps leave out the change of stage 2's input admittance with the code.

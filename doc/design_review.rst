@@ -64,7 +64,7 @@ Findings
      - serious
      - 2 ps steps, saved nodes only, a 10 ns slice timed first, faults aimed at short benches.
      - CI minutes printed by .ci/run
-     - over the aim: the wake transient on the extraction runs at 1.25 ps steps (see Design failures) and the last clean-clone CI (commit 7c11872) took 47 minutes on 8 cores, the kick and wake transients setting it. Faults aim at the stab and trim testbenches
+     - met: the wake transient runs at 1.25 ps steps with a prewarped tone and ends 120 ns after the release, since the bias lines now settle within about 70 ns (see Design failures). The clean-clone CI of commit b6896df took 38 minutes on 8 cores. Faults aim at the stab and trim testbenches
    * - M1
      - Trim 15 draws 1.3 times the reference current.
      - minor
@@ -104,7 +104,7 @@ Findings
    * - M7
      - Every bias node recharges from its own mirror current at wake-up.
      - minor
-     - Each cascode-gate line carries about 1 pF and each CS bias node 1.35 pF, fed through 2 kohm (under 15 ns with the coupling MIMs), and there is no vdump.
+     - Each cascode-gate line carries about 1 pF and each CS bias node 0.35 pF, fed through 1 kohm (under 5 ns with the coupling MIMs), and there is no vdump.
      - wake bench
      - built
 
@@ -182,7 +182,7 @@ extracted core; an open row is on the pending list with its best figure and its 
      - serious
      - The reference pair has the CS length and its diode runs at the CS density, so the CS gm follows 1/R. R is all rppd, and the coils' metal is offset by rsil shunts on the load tanks rather than by rhigh in R, because rhigh's 25% process spread, squared in the stage current, spread the held gain beyond the trim span (block testbench ``make bias``: CS gm within 0.994 to 1.013 of its 27 C value from -40 to 125 C on every part).
      - gain_trimmed at -40, 27 and 125 C, bias block testbench
-     - met: held gain 12.48 to 14.41 dB at -40, 27 and 125 C on every process corner (run G)
+     - met: held gain 12.31 to 14.25 dB at -40, 27 and 125 C on every process corner (run J)
    * - V3
      - 420 um of off dumps per side cost 4 dB of stage 2.
      - serious
@@ -192,7 +192,7 @@ extracted core; an open row is on the pending list with its best figure and its 
    * - V4
      - A common-mode kick on stage 2's cascode gates moved stage 1's through the shared vcas and vdump.
      - serious
-     - Separate cascode-gate lines, no vdump, and each stage's CS gate bias fed from the replica through its own 2 kohm and 1.35 pF.
+     - Separate cascode-gate lines, no vdump, and each stage's CS gate bias fed from the replica through its own 1 kohm and 0.35 pF.
      - kick testbench (both modes, every node pair), common-mode mu row
      - met
    * - V5
@@ -224,7 +224,7 @@ extracted core; an open row is on the pending list with its best figure and its 
      - serious
      - Stage currents of about 3.1 mA (stage 1) and 2.4 mA (stage 2) per device at tt, trim 6, over the plan's 2.4 mA for stage 1, because the rsil-loaded tanks that hold the gain over temperature need the gm.
      - supply_current row
-     - met, 12.73 mA at ff_cold (run G)
+     - met, 12.73 mA at ff_cold (run J)
    * - V10
      - The replica was one 1.15 um finger against 2 um CS fingers.
      - minor
@@ -234,7 +234,7 @@ extracted core; an open row is on the pending list with its best figure and its 
    * - V11
      - Wake-up of 144 ns, set by about 30 ns on vbias.
      - minor
-     - Each stage's feed (2 kohm) times the capacitance on its line (1.35 pF decoupling, the coupling MIMs through the gate resistors) is under 7 ns.
+     - Each stage's feed (1 kohm) times the capacitance on its line (0.35 pF decoupling, the coupling MIMs through the gate coils or the 4 kohm gate resistors) is under 4 ns, and the wake-up is 71.6 ns worst (run J).
      - wake_up row
      - met
    * - V12
@@ -268,7 +268,7 @@ Review of the revised plan
      - serious
      - At most 2.4 mA per device at tt, trim 6, which stage 1 now exceeds at about 3.1 mA (see V9).
      - supply_current
-     - met, 12.73 mA at ff_cold (run G)
+     - met, 12.73 mA at ff_cold (run J)
    * - P3
      - With cascode gates at vdd a narrow cascode leaves the CS device in triode at ss_hot, trim 15.
      - serious
@@ -280,7 +280,7 @@ Review of the revised plan
      - serious
      - A cascode on the reference's K-side devices keeps their drain off vdd, and a supply compensation current into R makes iref fall about 5% from 1.08 to 1.32 V, which holds the CS gm, whose drains follow vdd while the replica's drain does not. The trim table holds the gain at 1.08 and 1.32 V, so the procedure centres the part over supply as well as temperature.
      - project row gain_trimmed_supply
-     - met: 12.93 to 14.61 dB at 1.08 and 1.32 V (run G)
+     - met: 12.78 to 14.45 dB at 1.08 and 1.32 V (run J)
    * - P5
      - With iref near 12 LSB the steps near code 0 approach 0.9 dB.
      - serious
@@ -310,33 +310,33 @@ document. The state column gives the present figures, from the runs named under 
    * - W1
      - Noise figure 10.49 dB at tt and 13.58 dB at ss_hot, with the stage-1 CS devices alone at 5.61 and 7.26 dB.
      - serious
-     - A 0.3 nH coil from each stage-1 gate to vbias1 with 1.4 pF of coupling (gate over pin voltage 0.77 to 0.98), and the stage-1 load shunt lowered to a 270 ohm rppd to bring the gain back into the trim span (see Design failures, Noise figure of the landed core).
+     - A 0.3 nH coil from each stage-1 gate to vbias1 with 1.4 pF of coupling (gate over pin voltage 0.77 to 0.98), and the stage-1 load shunt lowered to a 270 ohm rppd to bring the gain back into the trim span (see Design failures, Noise figure of the landed core). Moving gain into stage 1 with its load shunts gave 9.57 dB at ss_hot, with the range under 15 dB, and was not taken (Noise figure with the gain moved into stage 1).
      - noise_figure row, the model testbench's input-pair figure and shares, ``make noise``
-     - open at ss_hot (10.86 dB, run G), met at tt (7.88 dB), ss_cold and ff_cold
+     - open at ss_hot (10.92 dB, run J), met at tt (7.94 dB), ss_cold and ff_cold
    * - W2
      - The boost is 1.10 in stage 1 (gate loop at 38.8 GHz) and 1.18 in stage 2 (flattened by its 110 ohm shunt).
      - serious
      - Not changed. The gate coils and their damping (0.12 to 0.32 nH, light to heavy shunts) were searched together with the tanks for the band (Design failures, attempts 2 to 4). The points found kept both stages regenerative, and one with lighter stage-2 damping gave mu 0.77 at 30 GHz. The gate coils stay as landed.
      - model testbench (boost and loop resonance per stage)
-     - open, over budget (loops at 38.7 and 31.9 GHz, boost 1.10 and 1.18 at tt, run G)
+     - open, over budget (loops at 38.7 and 31.9 GHz, boost 1.10 and 1.18 at tt, run J)
    * - W3
      - The band within 3 dB is 23.2 to 24.7 GHz, and 22 and 26 GHz are 11 and 13 dB down.
      - serious
      - Project row band on the trim testbench's band_db. Four attempts on the tanks are recorded in Design failures (Narrow band of the landed core), and none held the binding rows.
      - band row at tt, ss_hot and ff_cold at -40, 27 and 125 C
-     - open, -8.94 dB at tt and -9.85 dB worst (ss, -40 C), run G
+     - open, -8.89 dB at tt and -9.79 dB worst (ss, -40 C), run J
    * - W4
      - The gain moves about 3 dB per dB of stage current, and the trimmed gain of the mismatch samples spans 10.28 to 17.56 dB at -40 C.
      - serious
      - Not reduced: the model testbench reads 2.90 dB per dB at tt. The reference devices were not resized, because the plan sizes them once the sensitivity is down.
      - gain_trimmed_mismatch, the model testbench's sensitivity
-     - open, eleven of twelve samples within 12.87 to 15.98 dB at -40 C and all within 14.04 to 15.18 dB at 125 C, sample 10 at 17.72 dB at -40 C (run G)
+     - open, eleven of twelve samples within 12.68 to 15.79 dB at -40 C and all within 14.04 to 15.05 dB at 125 C, sample 10 at 17.53 dB at -40 C (run J)
    * - W5
      - Stage 2's dumps give 23.1 dB of range against 16.5 dB and leave it 5.4 mS, and stage 1 runs at 3.06 mA against 2.4 mA.
      - serious
      - The dumps are halved (20, 60 and 140 um per side in 5 um units). The stage currents stay as they were, since the supply row holds with margin, and the budget table below records the miss.
      - gain_range row, model testbench's gm times boost times share
-     - range 17.15 dB at tt and 16.43 dB least (ss_hot), run G; gm times boost times share 8.38 mS at tt, under its 9.5 mS budget
+     - range 17.16 dB at tt and 16.44 dB least (ss_hot), run J; gm times boost times share 8.38 mS at tt, under its 9.5 mS budget
    * - W6
      - The trimmed gain at a sign-off corner is the trim table's own entry, so those rows prove little about the procedure.
      - serious
@@ -348,19 +348,19 @@ document. The state column gives the present figures, from the runs named under 
      - serious
      - ``make crossings`` re-run on this design, and every miss stands in signoff/pending with its reason.
      - doc/crossings.rst, signoff/pending
-     - re-run at commit 2b34e94 (doc/crossings.rst): 11.33 dB of held gain and 48.8 mV of headroom at ss with bcs passives, and the noise figure at three crossings, stand in signoff/pending
+     - re-run at commit c795ce1 (doc/crossings.rst): 11.55 dB of held gain and 48.8 mV of headroom at ss with bcs passives, and the noise figure at three crossings, stand in signoff/pending
    * - W8
      - The wake measurement returns zero settling time when the envelope never leaves 1 dB, so an output that never shut off would pass.
      - serious
      - The wake testbench prints off_db, the envelope in the last ns before the release over its final value, and fails unless it is under -20 dB.
      - wake testbench, tests of the measurement
-     - built, off_db -96.7 to -103.5 dB at the four corners (run G)
+     - built, off_db -97.0 to -103.9 dB at the four corners (run J)
    * - W9
      - The startup testbench included the mirror's schematic, a part of the drawn core.
      - minor
      - The testbench instantiates the extracted vga_core with the macro's passives around it, and a test holds that copy equal to cells/vga24.sp.
      - startup row, tests/test_startup.py
-     - met, 0.99998 to 1.00001 (run G)
+     - met, 0.99997 to 1.00000 (run J)
    * - W10
      - Comments and documents that the values contradict, figures with no run, and the review described as made by reviewers.
      - minor
@@ -376,9 +376,9 @@ document. The state column gives the present figures, from the runs named under 
    * - W12
      - CI took 53 to 59 minutes on 8 cores against the 30 minute aim.
      - minor
-     - The trim testbench simulates only the code that it judges and the reference code (about 30 s a point instead of 2.0 to 2.5 minutes), and the project rows that list temperatures skip ss_cold, whose points ss_hot repeats. The wake transient keeps its 1.25 ps step, because the tanks stay narrow.
+     - The trim testbench simulates only the code that it judges and the reference code (about 30 s a point instead of 2.0 to 2.5 minutes), and the project rows that list temperatures skip ss_cold, whose points ss_hot repeats, and the stability rows skip each corner's own temperature, which the stability row holds. The bias lines were made to settle in about 70 ns, so the wake transient ends 120 ns after the release instead of 230 ns, with its 1.25 ps step and a prewarped tone. Each kick point (temperature, trim code 0 or 15, gain code) is its own run, so that 72 runs of about 1.5 minutes pack onto the cores, and CI runs the table check, the unit tests and both sign-off runs side by side (make -j4, the core's run on two cores).
      - CI minutes printed by .ci/run
-     - missed: the clean-clone CI run of commit 7c11872 took 47 minutes on 8 cores, the kick and wake transients setting it
+     - met: the clean-clone CI run of commit b6896df took 38 minutes on 8 cores; the one of commit 5179f25, before the kick runs were split by gain code, took 42
 
 Review of the plan for broadband stages
 ---------------------------------------
@@ -405,7 +405,7 @@ the specification and the landed figures, by hand calculation.
    * - Q2
      - A wider input pair is worse for noise, and a series input coil costs 3.4 dB at the band edges.
      - serious
-     - The shunt coil from each gate to its bias line, as the plan asks. The input pair alone gives 3.12 dB at tt and 4.43 dB at ss_hot (model testbench, run G).
+     - The shunt coil from each gate to its bias line, as the plan asks. The input pair alone gives 3.12 dB at tt and 4.43 dB at ss_hot (model testbench, run J).
      - the model testbench's input-pair figure, noise_figure, band, mu and kick rows
      - met for the input pair; noise_figure open at ss_hot
    * - Q3
@@ -425,14 +425,14 @@ the specification and the landed figures, by hand calculation.
      - minor
      - The 1.1 budget holds from 3 to 60 GHz; below 3 GHz the specification's limit of 1 stands.
      - stability rows
-     - above 1 everywhere, 1.049 least (ss_cold, 1 GHz); from 3 GHz up 1.058 differential and 1.069 common mode least, under the 1.1 budget (run G)
+     - above 1 everywhere, 1.049 least (ss_cold, 1 GHz); from 3 GHz up 1.058 differential and 1.069 common mode least, under the 1.1 budget (run J)
 
 Budgets
 -------
 
-Each budget line of the plan against the present design. Run G is ``signoff run
-signoff/vga24.toml`` inside the clean-clone CI run of commit 7c11872 (2026-12-23), with the core
-extracted, and run H ``signoff run signoff/vga_core.toml`` in the same CI run. The model
+Each budget line of the plan against the present design. Run J is ``signoff run
+signoff/vga24.toml`` inside the clean-clone CI run of commit b6896df (2026-12-24), with the core
+extracted, and run K ``signoff run signoff/vga_core.toml`` in the same CI run. The model
 testbench's figures are at tt, trim code 8, gain code 000, unless the line says otherwise.
 
 .. list-table::
@@ -445,97 +445,97 @@ testbench's figures are at tt, trim code 8, gain code 000, unless the line says 
      - State
    * - Stage 1 gm times boost, 24 GHz, per side
      - at least 22 mS
-     - 15.95 mS (model testbench, run G)
+     - 15.95 mS (model testbench, run J)
      - missed
    * - Stage 2 gm times boost times share at code 000, per side
      - at least 9.5 mS
-     - 8.38 mS (run G)
+     - 8.38 mS (run J)
      - missed
    * - Gate-loop resonance and boost at 24 GHz
      - stage 1: 30 to 34 GHz, at least 1.5; stage 2: near 1.3
-     - stage 1 38.7 GHz and 1.10; stage 2 31.9 GHz and 1.18 (run G)
+     - stage 1 38.7 GHz and 1.10; stage 2 31.9 GHz and 1.18 (run J)
      - missed, gate coils as landed (W2)
    * - Gate over pin voltage at the input, 22 to 26 GHz
      - at least 0.8, flat within 0.4 dB
-     - 0.998, 0.976 and 0.959, flat within 0.34 dB (run G)
+     - 0.998, 0.976 and 0.959, flat within 0.34 dB (run J)
      - met
    * - Tank centres
      - near 22.5 and 25.5 GHz, each within 2.5% over process, temperature and trim
-     - stage 1 23.99 GHz, stage 2 24.39 GHz at tt; 23.70 to 24.21 GHz in stage 1 and 24.22 to 24.48 GHz in stage 2 over the four corners (run G)
+     - stage 1 24.01 GHz, stage 2 24.39 GHz at tt; 23.72 to 24.23 GHz in stage 1 and 24.22 to 24.48 GHz in stage 2 over the four corners (run J)
      - missed, one narrow band (W3)
    * - Gain at 22 and 26 GHz against 24 GHz, code 000
      - at least -3 dB (goal -1.5 dB)
-     - -8.94 dB at tt, -9.85 dB (ss, -40 C) worst (band row, run G)
+     - -8.89 dB at tt, -9.79 dB (ss, -40 C) worst (band row, run J)
      - missed, open
    * - Gain sensitivity to the stage current
      - at most 1.5 dB per dB
-     - 2.90 dB per dB at tt, 2.59 to 3.00 over the corners (run G)
+     - 2.90 dB per dB at tt, 2.59 to 3.00 over the corners (run J)
      - missed
    * - Maximum gain after trim, 27 C, 1.2 V
      - 14.0 +/- 0.3 dB
-     - 14.41 dB (trim testbench, run G)
+     - 14.25 dB (trim testbench, run J)
      - met
    * - Trimmed gain over 12 mismatch samples, -40 and 125 C
      - 12.5 to 15.5 dB
-     - 12.87 to 15.98 dB at -40 C and 14.04 to 15.18 dB at 125 C in eleven samples, 17.72 dB in sample 10 at -40 C (run G)
+     - 12.68 to 15.79 dB at -40 C and 14.04 to 15.05 dB at 125 C in eleven samples, 17.53 dB in sample 10 at -40 C (run J)
      - missed, open
    * - Drift after trim, supply at 27 C / temperature
      - +/- 0.6 dB / +/- 0.9 dB
-     - -0.90 and +0.20 dB / -0.04 and -0.10 dB at tt (run G)
+     - -0.90 and +0.20 dB / -0.07 and -0.07 dB at tt (run J)
      - supply missed at 1.08 V, temperature met
    * - Trim step, any code
      - at most 0.6 dB
-     - 0.61 dB at code 0 of the ff part (data/trim_table.csv)
+     - 0.61 dB at code 0 of the ss part at -40 C (data/trim_table.csv)
      - missed by 0.01 dB
    * - CS VDS above VDSAT
      - at least 80 mV
-     - 107.1 mV least (run G)
+     - 107.1 mV least (run J)
      - met
    * - Gain range, 000 to 111
      - about 17.7 dB at tt, at least 16.5 dB at every corner
-     - 17.15 dB at tt, 16.43 dB (ss_hot) least (run G)
-     - missed by 0.07 dB at ss_hot; the specification's 15 dB met
+     - 17.16 dB at tt, 16.44 dB (ss_hot) least (run J)
+     - missed by 0.06 dB at ss_hot; the specification's 15 dB met
    * - Least mu, differential and common mode
      - 1.1 from 3 to 60 GHz; from 1 to 3 GHz set by the load coils (1.05)
      - from 3 GHz up 1.058 differential and 1.069 common mode least; from 1 GHz 1.049 and 1.069 (runs G and H)
      - missed from 3 GHz up; above 1 everywhere
    * - Noise figure of the input pair alone, tt and ss_hot
      - 4.5 dB, 5.5 dB
-     - 3.12 dB, 4.43 dB (``make noise``, commit ff84695, the present design)
+     - 3.12 dB, 4.43 dB (``make noise``, commit c795ce1)
      - met
    * - Noise figure, 24 GHz, tt and ss_hot
      - 6.5 dB, 7.7 dB
-     - 7.88 dB, 10.86 dB (run G)
+     - 7.94 dB, 10.92 dB (run J)
      - missed, open at ss_hot
    * - Share of the added noise in the stage-1 cascodes, tt
      - under 15%
-     - 22.5% (``make noise``; stage 2 38.8%, stage-1 CS 20.5%, stage-1 load 14.4%)
+     - 22.1% (``make noise``, commit c795ce1; stage 2 39.8%, stage-1 CS 20.2%, stage-1 load 14.1%)
      - missed
    * - Reference current in DAC units, trim span
      - about 22 LSB, at least the untrimmed spread at 27 C plus 1 dB
-     - 40 LSB; the span at tt is 7.6 dB (10.06 to 17.69 dB) against an untrimmed spread of 5.9 dB at 27 C (ss 9.63 to ff 15.53 dB at code 6, data/trim_table.csv)
+     - 40 LSB; the span at tt is 7.6 dB (9.90 to 17.53 dB) against an untrimmed spread of 5.9 dB at 27 C (ss 9.48 to ff 15.37 dB at code 6, data/trim_table.csv)
      - met for the span; the LSB count follows the sensitivity, which stays near 2.8 dB per dB
    * - Supply current, trim 15
      - 17.5 mA (about 13 mA at tt, trim 6)
-     - 12.73 mA worst, 11.81 mA at tt (run G)
+     - 12.73 mA worst, 11.81 mA at tt (run J)
      - met
    * - Power-down current, 125 C
      - 2 uA
-     - 1.24 uA worst (run G)
+     - 1.24 uA worst (run J)
      - met
    * - Wake-up
      - 100 ns
-     - 97.1 ns at tt, 120.4 (ss_cold) ns worst (run G)
-     - missed, the specification's 200 ns met
+     - 57.7 ns at tt, 71.6 ns (ss_cold) worst (run J)
+     - met
    * - Input 1 dB compression (model)
      - -20 dBm
-     - -15.26 dBm worst (run G)
+     - -15.09 dBm worst (run J)
      - met
    * - Model against transistors
      - 0.5 dB
-     - 0.011 dB worst (run G)
+     - 0.011 dB worst (run J)
      - met
    * - CI on 8 cores, clean clone
      - 30 min, at most 40
-     - 47 minutes (the CI run of commit 7c11872)
-     - missed
+     - 38 minutes (the CI run of commit b6896df)
+     - met for the 40 minute ceiling, over the 30 minute aim

@@ -313,3 +313,15 @@ steps (median) instead of 2.5 ps, so the prewarping no longer matched the step, 
 record took 33 minutes, no shorter than at 1.25 ps. The testbench keeps 1.25 ps, where every step
 after the release is 1.25 ps, with the tone prewarped, and its record ends 120 ns after the release
 instead of 230 ns.
+
+CI over its ceiling after the wake change
+-----------------------------------------
+With the shorter wake record, the stability rows that skip each corner's own temperature and the
+kick rows split by trim code only, the clean-clone CI of commit 5179f25 took 42 minutes. signoff
+dispatches runs in the order of the rows, locked rows first, so the kick runs started 13 minutes
+in, behind the trim, stab, wake, idle, startup and model runs, and their 18 runs of 5 to 6 minutes
+shared four cores with the wake transients until those ended 30 minutes in. The table check and
+the unit tests, which CI now runs beside the sign-off, slowed the first trim runs as well. Each
+kick point is now also split by gain code, 72 runs of about 1.5 minutes that fill the cores as
+they free, and the core's own sign-off runs on two cores. The CI of commit b6896df took
+38 minutes, with the same figures.

@@ -42,38 +42,38 @@ and compares it with the extracted macro at the trim code that the procedure ret
 
 | Figure | tt | Worst corner | Row | Limit | State | Made from |
 |---|---|---|---|---|---|---|
-| mu_min | 1.065 | 1.049 (ss, -40 C) | stability, stability_temperature | at least 1 | met | extracted |
-| mu_cm_min | 1.086 | 1.069 (ss, -40 C) | stability_common_mode | at least 1 | met | extracted |
+| mu_min | 1.065 | 1.049 (ss, -40 C) | stability, stability_temperature_tt, _ss, _ff | at least 1 | met | extracted |
+| mu_cm_min | 1.085 | 1.069 (ss, -40 C) | stability_common_mode, and _tt, _ss, _ff | at least 1 | met | extracted |
 | headroom_mv | 256.8 | 107.1 (ss, 125 C) | headroom | at least 80 mV | met | extracted |
-| growth | 0.0010 | 0.0014 (tt, -40 C) | kick_growth | at most 0.3 | met | extracted |
-| decay | 0.043 | 0.062 (ss, 27 C) | kick_decay | at most 0.5 | met | extracted |
-| gain_db (trimmed) | 14.41 | 12.48 (ss, -40 C) | gain_trimmed | 12 to 16 dB | met | extracted |
-| gain_db (trimmed, 1.08 and 1.32 V) | 13.50, 14.61 | 12.93 (ss, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | met | extracted |
-| gain_db (trimmed, 12 samples) | 12.87 to 17.72 at -40 C, 14.04 to 15.18 at 125 C | 17.72 (sample 10, -40 C) | gain_trimmed_mismatch | 12 to 16 dB | open | extracted |
-| gain_untrimmed_db | 13.39 | 8.10 (ss, -40 C) to 15.34 (ff, -40 C) | gain_untrimmed | printed | | extracted |
-| range_db | 17.15 | 16.43 (ss_hot) | gain_range | at least 15 dB | met | extracted |
-| band_db | -8.94 | -9.85 (ss, -40 C) | band | at least -3 dB | open | extracted |
+| growth | 0.0009 | 0.0013 (tt, -40 C) | kick_growth | at most 0.3 | met | extracted |
+| decay | 0.041 | 0.060 (ss, 27 C) | kick_decay | at most 0.5 | met | extracted |
+| gain_db (trimmed) | 14.25 | 12.31 (ss, -40 C) | gain_trimmed | 12 to 16 dB | met | extracted |
+| gain_db (trimmed, 1.08 and 1.32 V) | 13.35, 14.45 | 12.78 (ss, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | met | extracted |
+| gain_db (trimmed, 12 samples) | 12.68 to 17.53 at -40 C, 14.04 to 15.05 at 125 C | 17.53 (sample 10, -40 C) | gain_trimmed_mismatch | 12 to 16 dB | open | extracted |
+| gain_untrimmed_db | 13.23 | 7.93 (ss, -40 C) to 15.16 (ff, -40 C) | gain_untrimmed | printed | | extracted |
+| range_db | 17.16 | 16.44 (ss_hot) | gain_range | at least 15 dB | met | extracted |
+| band_db | -8.89 | -9.79 (ss, -40 C) | band | at least -3 dB | open | extracted |
 | steps_monotonic | 1 | 1 | gain_steps_monotonic | stretch | met | extracted |
-| nf_db | 7.88 | 10.86 (ss_hot) | noise_figure | at most 8 dB | open at ss_hot | extracted |
-| settle_ns | 97.1 | 120.4 (ss_cold) | wake_up | at most 200 ns | met | extracted |
-| off_db (wake) | -101.6 | -96.7 (ss_hot) | wake testbench check | under -20 dB | met | extracted |
-| gain_db (wake) | 14.46 | 12.52 (ss_cold) | function_tt, function | 12 to 16 dB | met | extracted |
+| nf_db | 7.94 | 10.92 (ss_hot) | noise_figure | at most 8 dB | open at ss_hot | extracted |
+| settle_ns | 57.7 | 71.6 (ss_cold) | wake_up | at most 200 ns | met | extracted |
+| off_db (wake) | -102.0 | -97.0 (ss_hot) | wake testbench check | under -20 dB | met | extracted |
+| gain_db (wake) | 14.24 | 12.28 (ss_cold) | function_tt, function | 12 to 16 dB | met | extracted |
 | idd_ma | 11.81 | 12.73 (ff_cold) | supply_current | at most 20 mA | met | extracted |
 | ipd_ua | 0.331 (125 C) | 1.242 (ff_cold, 125 C) | power_down_current | at most 5 uA | met | extracted |
-| iref_ratio | 0.99998 | 0.99998 (tt) to 1.00001 | startup | 0.9 to 1.1 | met | extracted core, schematic reference and DAC |
+| iref_ratio | 0.99997 | 0.99997 (tt) to 1.00000 | startup | 0.9 to 1.1 | met | extracted core, schematic reference and DAC |
 | gain_error_db | 0.005 | 0.011 (ff_cold) | model_gain | at most 1 dB | met | model and extracted |
-| p1db_dbm | -14.9 | -15.3 (ss_cold) | model_p1db | stretch, at least -22 dBm | met | model |
+| p1db_dbm | -14.8 | -15.1 (ss_cold) | model_p1db | stretch, at least -22 dBm | met | model |
 | core mu_min | 1.065 | 1.049 (ss_cold) | core_stability (signoff/vga_core.toml) | at least 1 | met | extracted |
 
 "Extracted" figures simulate the core extracted from its layout (build/vga_core.gds,
 capacitance only) inside the macro, whose coils, resistors, capacitors, reference and DAC are
 simulated from their schematics. tt is 1.2 V and 27 C unless a temperature or supply is given,
-and ss at -40 C is the ss_hot and ss_cold corners' common point. Every figure is from run G,
-`signoff run signoff/vga24.toml` inside the clean-clone CI run of commit 7c11872 on 2026-12-23
-(core_stability from run H, `signoff run signoff/vga_core.toml` in the same CI run). Run G ended
+and ss at -40 C is the ss_hot and ss_cold corners' common point. Every figure is from run J,
+`signoff run signoff/vga24.toml` inside the clean-clone CI run of commit b6896df on 2026-12-24
+(core_stability from run K, `signoff run signoff/vga_core.toml` in the same CI run). Run J ended
 SIGNOFF OPEN with only the pending rows failing (band, noise_figure, gain_trimmed_mismatch) and
-both circuit faults caught, and run H SIGNOFF PASS with the layout fault caught. The CI run
-took 47 minutes on 8 cores. Later commits change documents and the pending list's text only.
+both circuit faults caught, and run K SIGNOFF PASS with the layout fault caught. The CI run
+took 38 minutes on 8 cores. Later commits change documents and the pending list's text only.
 
 The trimmed gain at a sign-off corner is the trim table's own entry, because the table is
 generated on the process corners that CI judges, so those rows prove little about the
@@ -110,10 +110,10 @@ make test
 | `make crossings` | each block's shortest testbench at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make sim` | runs the trim, stab, idle and model testbenches at tt and prints their figures |
 | `make compression` | the extracted macro's input 1 dB compression at tt, one 24 GHz transient per level, into data/compression.csv (about 30 minutes) |
-| `make plots` | redraws the datasheet's plots in doc/ from its own runs, the wake testbench among them (about 30 minutes) |
+| `make plots` | redraws the datasheet's plots in doc/ from its own runs, the wake testbench among them (about 20 minutes) |
 | `make leakage` | the power-down current of each block at 125 C |
 | `make noise` | the added noise at 24 GHz split by element at tt and ss_hot, at the trimmed code, into data/noise_split.csv |
-| `make test` | what CI runs: `make`, the unit tests, then `signoff run` on signoff/vga24.toml and signoff/vga_core.toml |
+| `make test` | what CI runs: `make`, the unit tests and `signoff run` on signoff/vga24.toml and signoff/vga_core.toml (CI runs it with `make -j4`, so that the table check, the unit tests and both sign-off runs share the cores) |
 | `make tables` | regenerates the gm/ID tables (data/gmid) into build/gmid |
 | `make trim-table` | regenerates data/trim_table.csv |
 
