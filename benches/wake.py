@@ -60,17 +60,19 @@ def main():
     # the wake deck repeats the signature but not the tester's measurement
     sweep.same_die(found, reference, names=("die_iref", "die_drain"))
     record = measure.read_wrdata(folder / "wake.dat")
-    share = measure.fixed_step_share(record.scale, RELEASE_NS * 1e-9, STEP_PS * 1e-12)
+    release = RELEASE_NS * measure.NS
+    share = measure.fixed_step_share(record.scale, release, STEP_PS * 1e-12)
     if share < FIXED_SHARE:
         sys.exit(f"only {share:.1%} of the steps after release are {STEP_PS} ps, and the tone's "
                  f"prewarping holds only at a fixed step")
-    settle_ns, gain_db = measure.settle(folder / "wake.dat", "vout", "vin", RELEASE_NS, TONE_HZ)
+    settled = measure.envelope_settling(record.scale, record.real("vout"), record.real("vin"), release, TONE_HZ)
+    settle_ns, gain_db = settled["settle_ns"], settled["gain_db"]
     if abs(gain_db - found["gain_ac"]) > FINAL_AC_DB:
         sys.exit(f"the envelope at the end of the record gives {gain_db:.3f} dB but AC gives "
                  f"{found['gain_ac']:.3f} dB, so the record ends before the output has settled")
 
     # an output that never shut off would otherwise pass with a settling time of zero
-    off_db = measure.off(folder / "wake.dat", "vout", RELEASE_NS, TONE_HZ)
+    off_db = measure.envelope_off(record.scale, record.real("vout"), release, TONE_HZ)
     if not off_db < OFF_LIMIT_DB:
         sys.exit(f"the output envelope before pd release is {off_db:.2f} dB of its final value, "
                  f"power-down must hold it under {OFF_LIMIT_DB} dB")
