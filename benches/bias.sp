@@ -24,8 +24,10 @@ vsensetrim itrim iref 0
 xmirror iref vcas1 vcas2 pd vdd 0 vga_mirror
 
 * stage replica
-* the CS gate is a DC copy of the replica node through the stage feed, and the
-* cascode has its own supply so that the bias current can be read apart
+* the CS gate is a DC copy of the replica node through a 2 kohm feed, twice the
+* macro's 1 kohm stage feeds. it carries no DC current, so its value does not move
+* the operating point.
+* the cascode has its own supply so that the bias current can be read apart
 xfeed iref vbias 0 rppd w=0.5u l=3.7u b=0
 vstage vddstage 0 {vdd}
 xcs drain vbias 0 0 sg13_lv_nmos w=80u l=0.13u ng=40

@@ -44,7 +44,13 @@ ed2n probed2n 0 xdut.xcore.drain2n 0 1
 xprobe2n probed2n probeg2n 0 0 sg13_lv_nmos w=64u l=0.13u ng=32
 
 .control
-let least = 1e3
+* failing values until the probes are read
+let least = -1e3
+let margin = -1e3
+let probes = 0
+let unsolved = 0
+set where = "no probe"
+
 foreach g 0 1 2 3
   let on1 = $g >= 1
   let on2 = $g >= 2
@@ -57,17 +63,35 @@ foreach g 0 1 2 3
     alterparam trim = $&level
     reset
     op
-    foreach probe 1p 1n 2p 2n
-      let margin = 1e3*(v(probed{$probe}) - @n.xprobe{$probe}.nsg13_lv_nmos[vdss])
-      if margin < least
-        let least = margin
-        set where = "$probe, gain code $g, trim $t"
+
+    * a failed op leaves a plot of empty vectors, and the probes' device values
+    * from the last point, so nothing of that point is read
+    if length(v(probed1p)) gt 0
+      foreach probe 1p 1n 2p 2n
+        let margin = -1e3
+        let margin = 1e3*(v(probed{$probe}) - @n.xprobe{$probe}.nsg13_lv_nmos[vdss])
+        if margin gt -1e3
+          if probes eq 0 or margin lt least
+            let least = margin
+            set where = "$probe, gain code $g, trim $t"
+          end
+          let probes = probes + 1
+        end
       end
+    else
+      echo "no operating point at gain code $g, trim $t"
+      let unsolved = unsolved + 1
     end
+    destroy all
   end
 end
+
 echo "least headroom at CS $where"
 echo "headroom_mv = $&least"
+echo "headroom_probes = $&probes"
+if unsolved gt 0
+  quit 1
+end
 quit
 .endc
 .end

@@ -38,16 +38,45 @@ cln outn 0 50f
 save vsupply#branch
 tran 1n 10u 0 2n
 let isup = -i(vsupply)
+
+* 1 A in every figure until its window is measured
+let ipd_low = 1
+let ipd_high = 1
+let idd_000 = 1
+let idd_100 = 1
+let idd_110 = 1
+let idd_111 = 1
 meas tran ipd_low avg isup from=2.5u to=3u
 meas tran ipd_high avg isup from=5.5u to=6u
 meas tran idd_000 avg isup from=6.5u to=7u
 meas tran idd_100 avg isup from=7.5u to=8u
 meas tran idd_110 avg isup from=8.5u to=9u
 meas tran idd_111 avg isup from=9.5u to=10u
-let ipd_ua = 1e6*(abs(ipd_low) > abs(ipd_high) ? abs(ipd_low) : abs(ipd_high))
-let idd_max = max(max(idd_000, idd_100), max(idd_110, idd_111))
-let idd_ma = 1e3*idd_max
-print ipd_ua idd_ma
+
+* ngspice averages a window beyond the end of an aborted run to zero, so a
+* short record puts the failing values back
+if vecmax(time) lt 9.999u
+  echo "the transient ends before 10 us"
+  let ipd_low = 1
+  let ipd_high = 1
+  let idd_000 = 1
+  let idd_100 = 1
+  let idd_110 = 1
+  let idd_111 = 1
+end
+
+* max() of two vectors keeps the larger in either order (ngspice 45); the
+* comparison operator would be read as an output redirection here
+let ipd_low_ua = 1e6*abs(ipd_low)
+let ipd_high_ua = 1e6*abs(ipd_high)
+let ipd_ua = max(ipd_low_ua, ipd_high_ua)
+let idd_000_ma = 1e3*abs(idd_000)
+let idd_100_ma = 1e3*abs(idd_100)
+let idd_110_ma = 1e3*abs(idd_110)
+let idd_111_ma = 1e3*abs(idd_111)
+let idd_ma = max(max(idd_000_ma, idd_100_ma), max(idd_110_ma, idd_111_ma))
+print ipd_low_ua ipd_high_ua ipd_ua
+print idd_000_ma idd_100_ma idd_110_ma idd_111_ma idd_ma
 quit
 .endc
 .end

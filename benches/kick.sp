@@ -52,10 +52,16 @@ foreach k 1 2 3 4 5
   * does, so a weakly damped ring is not hidden. at 4 ps steps it reads the
   * damping of a 50 GHz ring about 30% low, the safe side
   option method=trap
+
+  * an empty file stands until wrdata replaces it, so a transient that makes no
+  * plot leaves a file that the post script refuses, not the last kick's record
+  set record = kick_{$names[$k]}.dat
+  echo > $record
   tran 4p 5.8n 0 4p
   let dm = v($nodep[$k]) - v($noden[$k])
   let cm = (v($nodep[$k]) + v($noden[$k]))/2
-  wrdata kick_{$names[$k]}.dat dm cm
+  wrdata $record dm cm
+  destroy all
 end
 quit
 .endc

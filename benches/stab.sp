@@ -54,10 +54,18 @@ foreach g 0 1 2 3
           alterparam t1 = $b1
           alterparam t0 = $b0
           reset
+
+          * an aborted sp makes no plot, and wrdata would write the last one under
+          * this name. the empty file stays where wrdata finds no vectors, which the
+          * post script refuses, and the plot is destroyed once it is written
+          set record = stab_g{$g}_t{$b3}{$b2}{$b1}{$b0}.dat
+          echo > $record
+
           * the narrowest dip of mu is about 2.5 GHz wide at 2% above its floor, so
           * 0.5 GHz steps find the least value within about 0.1%
           sp lin 119 1e9 60e9
-          wrdata stab_g{$g}_t{$b3}{$b2}{$b1}{$b0}.dat s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+          wrdata $record s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+          destroy all
         end
       end
     end

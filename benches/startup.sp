@@ -10,11 +10,10 @@ lfeed mid vdd 1n
 vpd pdd 0 pwl(0 {asleep*vdd} 100n {asleep*vdd} 100.1n 0)
 rpd pdd pd 1k
 
-* trim code 6 and gain code 000 from 1 kohm drivers
-vhigh high 0 {vdd}
+* trim code 6 and gain code 000 from 1 kohm drivers on the ramped supply
 rt0 0 trim0 1k
-rt1 high trim1 1k
-rt2 high trim2 1k
+rt1 feed trim1 1k
+rt2 feed trim2 1k
 rt3 0 trim3 1k
 rg1 0 gain1 1k
 rg2 0 gain2 1k

@@ -12,6 +12,9 @@ xcasp outp casp dp vss sg13_lv_nmos w=64u l=0.13u ng=32
 xcasn outn casn dn vss sg13_lv_nmos w=64u l=0.13u ng=32
 
 * neutralisation
+* stage 2's input conductance swings with trim through the CS Cgd, from about +3.4 mS at
+* trim 6 to -2 to -5 mS at trim 15 (hand model), onto stage 1's load tank, an internal
+* node that mu cannot see. 24 fF across the pair, about Cgd, cancels it as in stage 1
 xneup dn inp cap_cmim w=4u l=4u
 xneun dp inn cap_cmim w=4u l=4u
 
@@ -114,8 +117,9 @@ xdump3n26 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
 xdump3n27 vdd dg3 dn vss sg13_lv_nmos w=5u l=0.13u ng=2
 
 * dump gate drive
-* a dump gate is vcas (on) or vss (off); on_k = gain_k and not pd. the pass device
-* of the widest dump is under 40 ohm, so its gate stays an RF ground
+* a dump gate is vcas (on) or vss (off); on_k = gain_k and not pd. the p and n dump
+* gates share each switched line, so a line is an RF ground for the differential
+* signal only. the common mode sees the pass device, under 40 ohm for the widest dump
 xpdinvp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpdinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 

@@ -5,9 +5,9 @@ xpdinvp pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpdinvn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * binary units
-* each unit is the reference's own 2 um by 0.5 um PMOS on vbp, about 2.9 uA at tt,
-* so a step is 1.8 to 2.5% of iref. a unit is switched at its source, where the
-* switch drops a few millivolts. off_k is not (trim_k and not pd)
+* each unit is the reference's own 2 um by 0.5 um PMOS on vbp, 2.98 uA at tt, 27 C,
+* 1.2 V (make bias, 2026-12-24), so a step is 1.7 to 2.3% of iref. a unit is switched
+* at its source, where the switch drops a few millivolts. off_k is not (trim_k and not pd)
 
 xnand0pa off0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xnand0pb off0 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u

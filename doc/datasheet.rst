@@ -60,16 +60,26 @@ the 100 ohm source and 50 fF per side in place, at 24 GHz. Code 000 gives the ma
 each further bit of the thermometer code switches in one more dump cascode, so the gain falls
 by about 4.0, 6.3 and 6.8 dB per step at tt (model testbench, run J). The trim code adds 0 to
 15 DAC units to the 40 units of the reference current, and both stages follow it. A trim step
-moves the gain by at most 0.61 dB (data/trim_table.csv, at code 0 of the ff part).
+moves the gain by at most 0.61 dB (data/trim_table.csv, from code 0 to 1 of the ss part at
+-40 C and 1.32 V).
 
 Trim procedure
 ~~~~~~~~~~~~~~
 The tester measures the differential S21 between 100 ohm ports at 27 C, 1.2 V, gain code 000
 and trim code 6. The procedure (``python3 -m vga24.trim S21_DB``) places the part between the
-tt, ss and ff curves of data/trim_table.csv by that value, predicts its gain at every code at
--40, 27 and 125 C and at 1.08, 1.2 and 1.32 V, and returns the code whose predicted range over
-that grid is centred nearest 14 dB. It refuses a value that is not finite or for which no code
-reaches 12.5 to 15.5 dB at 27 C and 1.2 V. The code is then held over supply and temperature.
+tt, ss and ff curves of data/trim_table.csv by that value and predicts its gain at every code at
+-40, 27 and 125 C and at 1.08, 1.2 and 1.32 V. A code counts only if its predicted gain lies in
+12.5 to 15.5 dB at 27 C and 1.2 V and in 12 to 16 dB at every point of that grid. Of those, the
+procedure returns the code whose predicted range is centred nearest 14 dB, the lower one on a
+tie. The code is then held over supply and temperature. The procedure refuses the die, exits
+with status 1 and names the rule in its message in these cases:
+
+- the measured value is not finite,
+- it lies more than 1 dB below the lowest or above the highest S21 at code 6 in the table (the
+  ss and ff parts), because beyond the outermost parts the drift is only their slope carried on,
+- no code reaches 12.5 to 15.5 dB at 27 C and 1.2 V,
+- no such code holds its whole predicted drift within 12 to 16 dB.
+
 ``make trim-table`` generates the table from the extracted core.
 
 .. image:: trim_table.png
@@ -78,11 +88,13 @@ Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 With pd asserted the reference, the DAC, the start-up branch and every RF gate are off. The two
 cascode-gate lines are inverters of pd, which pull to vss, the dump gates are held at vss, and
-the replica node is pulled down. After pd falls the reference starts within about 25 ns, each
-stage's gate-bias line charges through its 1 kohm feed, and the output envelope settles within
-1 dB in 57.7 ns at tt and 71.6 ns at ss, 1.08 V, -40 C (run J). Most of the charge that the
-reference current brings onto the bias lines goes into the input coupling capacitors. Before the
-release the output lies 97 dB or more under its final value at every corner. The envelope below is from the
+the replica node is pulled down. After pd falls the reference starts, each stage's gate-bias
+line charges through its 1 kohm feed, and the output envelope settles within 1 dB in 57.7 ns at
+tt and 71.6 ns at ss, 1.08 V, -40 C (run J). The reference's own start time is not recorded. The
+startup testbench (``signoff sim signoff/vga24.toml startup --corner tt --samples 0``, run on
+2026-12-24 with the working tree of this change, not yet committed) found iref at 0.99999 of its
+good state 900 ns after the release. Most of the charge that the reference current brings onto
+the bias lines goes into the input coupling capacitors. Before the release the output lies 97 dB or more under its final value at every corner. The envelope below is from the
 wake testbench, which trims first and then releases pd with a 100 ps edge while a -40 dBm tone
 at 24 GHz is applied.
 
@@ -318,9 +330,10 @@ that the procedure returned for that die (6), the extracted macro compressed by 
 -8.2 dBm available from the 100 ohm source, and the model gave -14.4 dBm. ``make compression`` (benches/compression.py) applies one
 24 GHz tone per level and takes the gain as the ratio of the output and input pin voltages'
 fundamentals over the last 24 periods of a 60 ns record. A tone switched on pulls the stage-2
-gate bias, which recovered through its 10 kohm gate resistors in about 12 ns, so shorter records read the
-point low (0.4 dB at 3 ns). The small-signal gain of the record is 14.91 dB against
-15.01 dB from AC, because the trapezoidal rule at 1.25 ps tunes the narrow tank slightly low.
+gate bias, which on that core recovered through 10 kohm gate resistors in about 12 ns, so shorter
+records read the point low (0.4 dB at 3 ns). The present core has 4 kohm gate resistors
+(xrg2p and xrg2n in cells/vga24.sp), and its recovery has not been recorded. The small-signal
+gain of the record is 14.91 dB against 15.01 dB from AC, because the trapezoidal rule at 1.25 ps tunes the narrow tank slightly low.
 The gain rises by 0.24 dB up to about -16 dBm before it falls.
 
 .. list-table:: Gain of the extracted macro against the available input level, tt, code 000, trim 6

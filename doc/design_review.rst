@@ -44,7 +44,7 @@ Findings
    * - R4
      - Coil metal rises 37% at 125 C and the held code loses 1 to 1.7 dB.
      - serious
-     - The load tanks carry rsil shunts (+3100 ppm/K), which rise when hot and offset the coils' metal. The first drawn core put rhigh in the reference resistor instead, whose process spread the trim could not span (see V2).
+     - The stage-2 load tanks carry rsil shunts (+3100 ppm/K), which rise when hot and offset the coils' metal, and the stage-1 tanks carry 270 ohm rppd shunts (xrload1p and xrload1n). The first drawn core put rhigh in the reference resistor instead, whose process spread the trim could not span (see V2).
      - gain_trimmed at -40, 27 and 125 C on every corner
      - met, see V2
    * - R5
@@ -497,7 +497,7 @@ testbench's figures are at tt, trim code 8, gain code 000, unless the line says 
      - missed by 0.06 dB at ss_hot; the specification's 15 dB met
    * - Least mu, differential and common mode
      - 1.1 from 3 to 60 GHz; from 1 to 3 GHz set by the load coils (1.05)
-     - from 3 GHz up 1.058 differential and 1.069 common mode least; from 1 GHz 1.049 and 1.069 (runs G and H)
+     - from 3 GHz up 1.058 differential and 1.069 common mode least; from 1 GHz 1.049 and 1.069 (run J)
      - missed from 3 GHz up; above 1 everywhere
    * - Noise figure of the input pair alone, tt and ss_hot
      - 4.5 dB, 5.5 dB

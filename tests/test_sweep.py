@@ -30,10 +30,40 @@ def test_judged_point_is_set_after_every_reset():
     assert "alterparam g3 = 0" in lines and "alterparam t0 = 1" in lines and "alterparam t1 = 0" in lines
 
 
+SIGNATURE = "die_iref = 0.61\ndie_drain = 0.002\ndie_reference_ua = 126.8\n"
+
+
 def test_parse_needs_the_reference():
-    assert sweep.parse("s21_reference = 3.5\ngain_reference = 14.1\n")["s21_reference"] == 3.5
+    assert sweep.parse("s21_reference = 3.5\ngain_reference = 14.1\n" + SIGNATURE)["s21_reference"] == 3.5
     with pytest.raises(RuntimeError):
-        sweep.parse("gain_reference = 14.1\n")
+        sweep.parse("gain_reference = 14.1\n" + SIGNATURE)
+
+
+def test_parse_needs_the_die_signature():
+    for name in ("die_iref", "die_drain", "die_reference_ua"):
+        text = "".join(line + "\n" for line in SIGNATURE.splitlines() if not line.startswith(name + " "))
+        with pytest.raises(RuntimeError, match=name):
+            sweep.parse("s21_reference = 3.5\ngain_reference = 14.1\n" + text)
+
+
+def test_parse_refuses_a_reference_current_that_is_not_one():
+    for value in ("0", "-126.8", "nan"):
+        with pytest.raises(RuntimeError, match="reference current"):
+            sweep.parse("s21_reference = 3.5\ngain_reference = 14.1\ndie_iref = 0.61\ndie_drain = 0.002\n"
+                        f"die_reference_ua = {value}\n")
+
+
+def test_nominal_header_drops_only_the_mismatch_sections():
+    text = sweep.nominal_header(HEADER + ".lib /kit/cornerRES.lib res_wcs_mismatch\n.lib /kit/cornerCAP.lib cap_typ\n")
+    assert ".lib models.lib mos_ss\n" in text and ".lib /kit/cornerRES.lib res_wcs\n" in text
+    assert "_mismatch" not in text and ".lib /kit/cornerCAP.lib cap_typ\n" in text and "seed=7" in text
+    assert sweep.nominal_header(".lib /kit/cornerMOSlv.lib mos_tt\n") == ".lib /kit/cornerMOSlv.lib mos_tt\n"
+
+
+def test_reference_ratio_of_a_nominal_die_is_one_without_a_run(tmp_path):
+    assert sweep.reference_ratio(tmp_path, ".lib /kit/cornerMOSlv.lib mos_tt\n", "cells.spice",
+                                 {"die_reference_ua": 126.8}) == 1.0
+    assert not any(tmp_path.iterdir())
 
 
 def band_found(centre, low, high, trim=4):

@@ -1,4 +1,5 @@
 import csv
+import importlib.util
 import io
 import math
 import subprocess
@@ -40,6 +41,29 @@ def rewrite(tmp_path, transform, name="table.csv"):
 def run_cli(*args):
     return subprocess.run([sys.executable, "-m", "vga24.trim", *map(str, args)],
                           cwd=ROOT, capture_output=True, text=True)
+
+
+def outcome(measured, table):
+    try:
+        return trim.choose(measured, table)
+    except TrimRefused as error:
+        return error.reason
+
+
+def shift_gains(part, step):
+    def transform(header, rows):
+        for row in rows:
+            for drift in map(trim.drift_name, trim.DRIFTS):
+                index = header.index(f"gain_{part}_{drift}")
+                row[index] = f"{float(row[index]) + step:.3f}"
+        return header, rows
+    return transform
+
+
+def refusal(measured, table):
+    with pytest.raises(TrimRefused) as refused:
+        trim.choose(measured, table)
+    return refused.value
 
 
 # parts on the process curves
@@ -98,12 +122,14 @@ def test_part_between_ss_and_tt(table):
 
 # ends of the range
 
-def test_very_slow_part_is_extrapolated_and_accepted(table):
+def test_very_slow_part_is_extrapolated_but_refused(table):
     weight = (4.0 - S21_SS) / (S21_TT - S21_SS)
     for temp in trim.TEMPERATURES:
         expected = table.gain[("ss", temp)] + weight * (table.gain[("tt", temp)] - table.gain[("ss", temp)])
         np.testing.assert_allclose(trim.predicted_gains(4.0, table)[temp], expected, atol=1e-9)
-    assert trim.choose(4.0, table) == 15
+
+    # 3.8 dB under ss; code 15 would also reach 11.66 dB at 125 C and 1.08 V
+    assert refusal(4.0, table).reason == trim.BEYOND_TABLE
 
 
 def test_very_fast_part_is_extrapolated_and_accepted(table):
@@ -122,6 +148,90 @@ def test_refused(table, measured):
 
 def test_refusal_is_a_value_error():
     assert issubclass(TrimRefused, ValueError)
+
+
+# margin beyond the outermost parts
+
+@pytest.mark.parametrize("measured, beyond", [(S21_SS - 1.01, 1.01), (S21_FF + 1.01, 1.01),
+                                              (S21_SS - 2.5, 2.5), (S21_FF + 2.5, 2.5)])
+def test_beyond_the_margin_is_refused(table, measured, beyond):
+    refused = refusal(measured, table)
+    assert refused.reason == trim.BEYOND_TABLE
+    assert str(refused) == (f"measured S21 {measured:.3f} dB lies {beyond:.3f} dB beyond the table's "
+                            "outermost parts, ss at 7.800 dB and ff at 12.100 dB, more than the 1 dB "
+                            "margin within which the drift is extrapolated")
+
+
+def test_margin_edge_on_the_slow_side(table):
+    assert trim.EXTRAPOLATION_DB == 1.0
+    # 0.99 dB under ss: code 13 at 14.91 dB, held 13.03 to 15.32 dB
+    assert trim.choose(S21_SS - 0.99, table) == 13
+    assert refusal(S21_SS - 1.01, table).reason == trim.BEYOND_TABLE
+
+
+def test_margin_edge_on_the_fast_side(tmp_path):
+    # ff 1 dB lower, so that code 0 holds 12.97 to 14.67 dB just inside the margin
+    table = trim.load_table(rewrite(tmp_path, shift_gains("ff", -1.0)))
+    assert trim.choose(S21_FF + 0.99, table) == 0
+    assert refusal(S21_FF + 1.01, table).reason == trim.BEYOND_TABLE
+
+
+# predicted drift against 12 to 16 dB
+
+def test_drift_over_16_db_is_refused(table):
+    # 0.99 dB over ff: code 0 is 15.16 dB at 27 C but 16.15 dB at -40 C and 1.32 V
+    refused = refusal(S21_FF + 0.99, table)
+    assert refused.reason == trim.DRIFT_OUTSIDE
+    assert str(refused) == ("measured S21 13.090 dB: no code holds its predicted gain within 12 to 16 dB "
+                            "at every temperature and supply, and code 0, the accepted code centred nearest "
+                            "14 dB, is predicted at 16.15 dB at -40 C, 1.32 V")
+
+
+def test_drift_under_12_db_is_refused(tmp_path):
+    # ss 4 dB lower: code 15 is 12.9 dB at 27 C but 11.2 dB at 125 C and 1.08 V
+    table = trim.load_table(rewrite(tmp_path, shift_gains("ss", -4.0)))
+    refused = refusal(S21_SS, table)
+    assert refused.reason == trim.DRIFT_OUTSIDE
+    assert "code 15, the accepted code centred nearest 14 dB, is predicted at 11.20 dB at 125 C, 1.08 V" \
+        in str(refused)
+
+
+def test_code_that_holds_wins_over_a_nearer_centre(tmp_path):
+    # code 7 of tt widened to 11.7 dB at 125 C, 1.08 V and 16.3 dB at -40 C, 1.32 V keeps its
+    # centre at 14.0 dB, so code 8 (centred at 14.4 dB, held 13.4 to 15.4 dB) is chosen over it
+    def widen(header, rows):
+        rows[7][header.index("gain_tt_125_1v08")] = "11.700"
+        rows[7][header.index("gain_tt_m40_1v32")] = "16.300"
+        return header, rows
+
+    table = trim.load_table(rewrite(tmp_path, widen))
+    spread = np.array(list(trim.predicted_gains(S21_TT, table).values()))
+    assert (spread.min(axis=0) + spread.max(axis=0))[7] / 2 == pytest.approx(trim.TARGET_DB)
+    assert trim.choose(S21_TT, table) == 8
+
+
+@pytest.mark.parametrize("measured", [S21_SS - 0.99, S21_SS, 9.0, S21_TT, 11.05, S21_FF, 12.8])
+def test_accepted_die_holds_its_drift(table, measured):
+    code = trim.choose(measured, table)
+    gains = trim.predicted_gains(measured, table)
+    assert trim.ACCEPT_DB[0] <= gains[27][code] <= trim.ACCEPT_DB[1]
+    for drift in trim.DRIFTS:
+        assert trim.HELD_DB[0] <= gains[drift][code] <= trim.HELD_DB[1], drift
+
+
+@pytest.mark.parametrize("measured, reason", [(math.nan, trim.NOT_FINITE), (math.inf, trim.NOT_FINITE),
+                                              (-math.inf, trim.NOT_FINITE), (14.0, trim.BEYOND_TABLE),
+                                              (6.0, trim.BEYOND_TABLE)])
+def test_refusal_names_its_rule(table, measured, reason):
+    assert refusal(measured, table).reason == reason
+
+
+def test_no_code_at_27_c_is_refused(tmp_path):
+    # every ss gain 6 dB lower leaves code 15 at 10.9 dB
+    table = trim.load_table(rewrite(tmp_path, shift_gains("ss", -6.0)))
+    refused = refusal(S21_SS, table)
+    assert refused.reason == trim.NO_CODE
+    assert "no code reaches 12.5 to 15.5 dB" in str(refused)
 
 
 # ties and column order
@@ -144,7 +254,7 @@ def test_column_order_does_not_matter(tmp_path, table):
 
     shuffled = trim.load_table(rewrite(tmp_path, reverse))
     for measured in (4.0, S21_SS, 9.0, S21_TT, 11.05, S21_FF, 12.8):
-        assert trim.choose(measured, shuffled) == trim.choose(measured, table)
+        assert outcome(measured, shuffled) == outcome(measured, table)
 
 
 def test_parts_are_ordered_by_their_s21(tmp_path, table):
@@ -158,7 +268,7 @@ def test_parts_are_ordered_by_their_s21(tmp_path, table):
     swapped = trim.load_table(rewrite(tmp_path, swap))
     assert swapped.s21["ss"][trim.REFERENCE_CODE] == S21_FF
     for measured in (4.0, 6.0, S21_SS, 9.0, S21_TT, 11.05, S21_FF, 12.8):
-        assert trim.choose(measured, swapped) == trim.choose(measured, table)
+        assert outcome(measured, swapped) == outcome(measured, table)
         np.testing.assert_allclose(trim.predicted_gain(measured, swapped),
                                    trim.predicted_gain(measured, table), atol=1e-9)
 
@@ -234,3 +344,39 @@ def test_cli_bad_table(tmp_path):
     assert run_cli(S21_TT, "--table", tmp_path / "none.csv").returncode != 0
     garbled = rewrite(tmp_path, drop_column("gain_tt_m40"))
     assert run_cli(S21_TT, "--table", garbled).returncode != 0
+
+
+@pytest.mark.parametrize("measured, reason, words", [
+    (13.5, trim.BEYOND_TABLE, "measured S21 13.500 dB lies 1.400 dB beyond"),
+    (13.09, trim.DRIFT_OUTSIDE, "code 0, the accepted code centred nearest 14 dB, is predicted at 16.15 dB"),
+    ("nan", trim.NOT_FINITE, "measured S21 nan is not finite"),
+])
+def test_cli_names_the_refusal(measured, reason, words):
+    done = run_cli(measured, "--table", TABLE)
+    assert done.returncode == 1 and done.stdout == ""
+    assert done.stderr.startswith(f"trim refused, {reason}: ")
+    assert words in done.stderr
+
+
+def test_cli_bad_input(tmp_path):
+    assert run_cli("12 dB", "--table", TABLE).returncode == 2
+    assert run_cli(S21_TT, "--table", tmp_path / "none.csv").returncode == 2
+
+
+# trim bench
+
+def test_bench_fails_a_refused_die(tmp_path, monkeypatch, capsys, table):
+    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    monkeypatch.setattr(bench.sweep, "trim_code", lambda *args: (trim.choose(13.5, table), {}))
+    (tmp_path / "header.spice").write_text("* header\n")
+    for name, value in (("DIR", tmp_path), ("HEADER", tmp_path / "header.spice"), ("TEMP", "-40"),
+                        ("VDD", "1.2"), ("NETLIST", tmp_path / "cells.spice")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+    with pytest.raises(SystemExit) as stopped:
+        bench.main()
+    printed = capsys.readouterr()
+    assert stopped.value.code == 1 and printed.out == ""
+    assert printed.err.startswith("trim refused, beyond the table: measured S21 13.500 dB")

@@ -15,7 +15,9 @@ GAIN_CODES = ("000", "100", "110", "111")
 FREQUENCY = 24e9
 TABLE = Path(__file__).resolve().parent.parent / "data" / "trim_table.csv"
 # values that show two runs simulate one die
-DIE = ("s21_reference", "die_iref", "die_drain")
+DIE = ("s21_reference", "die_iref", "die_drain", "die_reference_ua")
+# the reference's output units in cells/vga_bias.sp, whose summed drain current is its output
+REFERENCE_UNITS = 40
 BAND_EDGES = (22e9, 26e9)
 
 SOURCE = "vsrc srcd 0 dc 0 ac {1-sp}"
@@ -85,7 +87,10 @@ def signature():
     """Operating point at the reference, printed so that two runs can show they hold one die."""
     return settings(REFERENCE_CODE, [0, 0, 0], 0) + [
         "op", "let die_iref = v(xdut.iref)", "let die_drain = v(xdut.xcore.drain1p) - v(xdut.xcore.drain1n)",
-        'echo "die_iref = $&die_iref"', 'echo "die_drain = $&die_drain"']
+        'echo "die_iref = $&die_iref"', 'echo "die_drain = $&die_drain"',
+        "let die_reference_ua = 1e6*abs(" + " + ".join(
+            f"@n.xdut.xbias.xpo_{k}.nsg13_lv_pmos[ids]" for k in range(REFERENCE_UNITS)) + ")",
+        'echo "die_reference_ua = $&die_reference_ua"']
 
 
 def control(temp, vdd, trims=range(16), gains=GAIN_CODES, noise=True, tester=False, band=False):
@@ -144,11 +149,28 @@ def values(text):
 
 
 def parse(text):
-    """The echoed values of a sweep; fails where the reference measurement is missing."""
+    """The echoed values of a sweep; fails where the reference measurement or the die signature
+    is missing, or the reference current is not a current."""
     found = values(text)
-    if "s21_reference" not in found or "gain_reference" not in found:
-        raise RuntimeError("the sweep printed no reference measurement")
+    missing = [name for name in ("s21_reference", "gain_reference", *DIE[1:]) if name not in found]
+    if missing:
+        raise RuntimeError(f"the sweep printed no {', '.join(missing)}")
+    if not found["die_reference_ua"] > 1:
+        raise RuntimeError(f"the reference current read {found['die_reference_ua']} uA")
     return found
+
+
+def nominal_header(header):
+    """The point's header with the kit's mismatch sections swapped for their nominal ones."""
+    return re.sub(r"(?m)^(\.lib \S+ \w+?)_mismatch\s*$", r"\1", header)
+
+
+def reference_ratio(folder, header, netlist, found):
+    """The die's reference current over the nominal die's, both at 27 C, 1.2 V and code 6."""
+    if nominal_header(header) == header:
+        return 1.0
+    nominal = parse(spice.run(deck(nominal_header(header), netlist, 27, 1.2, trims=[]), folder, name="nominal"))
+    return found["die_reference_ua"] / nominal["die_reference_ua"]
 
 
 def gains(found, trim):

@@ -28,11 +28,26 @@ CODES = tuple(range(16))
 REFERENCE_CODE = 6
 TARGET_DB = 14.0
 ACCEPT_DB = (12.5, 15.5)
+HELD_DB = (12.0, 16.0)
 TIE_DB = 1e-9
+
+# beyond the outermost parts the drift is their pair's slope carried on, with nothing for what
+# sets the die apart. mismatch sample 10 came out 3.5 dB over its prediction at 2.3 dB beyond ff,
+# so 1 dB keeps that error near the 1.5 dB that a centred ff drift leaves to 12 or 16 dB.
+EXTRAPOLATION_DB = 1.0
+
+NOT_FINITE = "not finite"
+BEYOND_TABLE = "beyond the table"
+NO_CODE = "no code at 27 C"
+DRIFT_OUTSIDE = f"drift outside {HELD_DB[0]:g} to {HELD_DB[1]:g} dB"
 
 
 class TrimRefused(ValueError):
-    pass
+    """A die that gets no code, with the rule that refused it in reason."""
+
+    def __init__(self, reason, message):
+        super().__init__(message)
+        self.reason = reason
 
 
 @dataclass(frozen=True)
@@ -49,6 +64,11 @@ def drift_name(drift):
 def condition(drift):
     """(temperature, vdd) of a table column's drift."""
     return SUPPLIES.get(drift, (drift, 1.2))
+
+
+def condition_name(drift):
+    temp, vdd = condition(drift)
+    return f"{temp} C, {vdd:.2f} V"
 
 
 def columns():
@@ -101,12 +121,16 @@ def load_table(path=TABLE):
     return table
 
 
+def ordered_parts(table):
+    return sorted(PARTS, key=lambda part: table.s21[part][REFERENCE_CODE])
+
+
 def predicted_gains(measured_s21_db, table):
     """{temperature or supply: pin gain in dB at every code}, interpolated between the two nearest
     parts by S21 at the reference code, extrapolated from the outermost pair beyond the ends."""
     if not math.isfinite(measured_s21_db):
-        raise TrimRefused(f"measured S21 {measured_s21_db} is not finite")
-    ordered = sorted(PARTS, key=lambda part: table.s21[part][REFERENCE_CODE])
+        raise TrimRefused(NOT_FINITE, f"measured S21 {measured_s21_db} is not finite")
+    ordered = ordered_parts(table)
     lower, upper = (ordered[0], ordered[1]) \
         if measured_s21_db <= table.s21[ordered[1]][REFERENCE_CODE] else (ordered[1], ordered[2])
     x_lower = table.s21[lower][REFERENCE_CODE]
@@ -121,20 +145,53 @@ def predicted_gain(measured_s21_db, table):
     return predicted_gains(measured_s21_db, table)[27]
 
 
+def check_reach(measured_s21_db, table):
+    """Refuses a measured S21 more than EXTRAPOLATION_DB beyond the table's outermost parts."""
+    slowest, *_, fastest = ordered_parts(table)
+    low = table.s21[slowest][REFERENCE_CODE]
+    high = table.s21[fastest][REFERENCE_CODE]
+    beyond = max(low - measured_s21_db, measured_s21_db - high)
+    if beyond > EXTRAPOLATION_DB:
+        raise TrimRefused(BEYOND_TABLE,
+                          f"measured S21 {measured_s21_db:.3f} dB lies {beyond:.3f} dB beyond the table's "
+                          f"outermost parts, {slowest} at {low:.3f} dB and {fastest} at {high:.3f} dB, "
+                          f"more than the {EXTRAPOLATION_DB:g} dB margin within which the drift is extrapolated")
+
+
 def choose(measured_s21_db, table):
     """Trim code whose predicted gain, from -40 to 125 C and from 1.08 to 1.32 V, is centred
     nearest the target.
 
-    Only codes whose 27 C gain lies in the acceptance window count; the lower code wins a tie."""
+    Only codes whose 27 C gain lies in the acceptance window and whose whole predicted drift lies
+    in the held window count; the lower code wins a tie."""
     gains = predicted_gains(measured_s21_db, table)
+    check_reach(measured_s21_db, table)
     spread = np.array([gains[drift] for drift in DRIFTS])
-    centre = (spread.min(axis=0) + spread.max(axis=0)) / 2
+    lowest, highest = spread.min(axis=0), spread.max(axis=0)
+    distance = np.abs((lowest + highest) / 2 - TARGET_DB)
+
+    # 27 C acceptance
     accepted = (gains[27] >= ACCEPT_DB[0]) & (gains[27] <= ACCEPT_DB[1])
     if not accepted.any():
-        raise TrimRefused(f"measured S21 {measured_s21_db:.3f} dB: predicted gain at 27 C spans "
-                          f"{gains[27].min():.2f} to {gains[27].max():.2f} dB, no code reaches "
-                          f"{ACCEPT_DB[0]} to {ACCEPT_DB[1]} dB")
-    distance = np.where(accepted, np.abs(centre - TARGET_DB), np.inf)
+        raise TrimRefused(NO_CODE, f"measured S21 {measured_s21_db:.3f} dB: predicted gain at 27 C spans "
+                                   f"{gains[27].min():.2f} to {gains[27].max():.2f} dB, no code reaches "
+                                   f"{ACCEPT_DB[0]} to {ACCEPT_DB[1]} dB")
+
+    # whole drift held
+    held = accepted & (lowest >= HELD_DB[0]) & (highest <= HELD_DB[1])
+    if not held.any():
+        code = nearest(np.where(accepted, distance, np.inf))
+        outside = np.maximum(HELD_DB[0] - spread[:, code], spread[:, code] - HELD_DB[1])
+        worst = int(np.argmax(outside))
+        raise TrimRefused(DRIFT_OUTSIDE,
+                          f"measured S21 {measured_s21_db:.3f} dB: no code holds its predicted gain within "
+                          f"{HELD_DB[0]:g} to {HELD_DB[1]:g} dB at every temperature and supply, and code {code}, "
+                          f"the accepted code centred nearest {TARGET_DB:g} dB, is predicted at "
+                          f"{spread[worst, code]:.2f} dB at {condition_name(DRIFTS[worst])}")
+    return nearest(np.where(held, distance, np.inf))
+
+
+def nearest(distance):
     return int(np.flatnonzero(distance <= distance.min() + TIE_DB)[0])
 
 
@@ -150,7 +207,7 @@ def main(argv=None):
         table = load_table(args.table)
         code = choose(args.measured, table)
     except TrimRefused as error:
-        print(f"trim refused: {error}", file=sys.stderr)
+        print(f"trim refused, {error.reason}: {error}", file=sys.stderr)
         return 1
     except (ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
