@@ -53,8 +53,9 @@ foreach k 1 2 3 4 5
   * damping of a 50 GHz ring about 30% low, the safe side
   option method=trap
 
-  * an empty file stands until wrdata replaces it, so a transient that makes no
-  * plot leaves a file that the post script refuses, not the last kick's record
+  * an empty file, which the post script refuses, stands until wrdata replaces
+  * it, since a transient that fails at its operating point writes no record.
+  * each plot is destroyed once written, so no later kick reads its vectors
   set record = kick_{$names[$k]}.dat
   echo > $record
   tran 4p 5.8n 0 4p

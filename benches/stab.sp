@@ -56,8 +56,8 @@ foreach g 0 1 2 3
           reset
 
           * an aborted sp makes no plot, and wrdata would write the last one under
-          * this name. the empty file stays where wrdata finds no vectors, which the
-          * post script refuses, and the plot is destroyed once it is written
+          * this name. so each plot is destroyed once written, and an empty file,
+          * which the post script refuses, stands until wrdata replaces it
           set record = stab_g{$g}_t{$b3}{$b2}{$b1}{$b0}.dat
           echo > $record
 

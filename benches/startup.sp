@@ -79,9 +79,12 @@ cln outn 0 50f
 .nodeset v(xbias.n1)=0.65 v(vbp)=0.7
 
 .control
+* each plot is destroyed once read, so a transient that makes none finds no
+* current to divide rather than the last analysis's
 op
 let good = i(vsense)
 set good = "$&good"
+destroy all
 
 * supply ramp
 alterparam ramp = 1
@@ -91,6 +94,7 @@ let ratio = i(vsense)[length(i(vsense)) - 1] / $good
 if $good > 11e-6
   echo "iref_ratio = $&ratio"
 end
+destroy all
 
 * pd release from an operating point solved with pd asserted
 alterparam ramp = 0
@@ -101,6 +105,7 @@ let ratio = i(vsense)[length(i(vsense)) - 1] / $good
 if $good > 11e-6
   echo "iref_ratio = $&ratio"
 end
+destroy all
 let good_ua = 1e6*$good
 echo "iref_good_ua = $&good_ua"
 quit
