@@ -110,3 +110,9 @@ def test_band_analysis_only_when_asked():
         assert lines[index + 2:index + 6] == ["let edge = g[0]", f'echo "gain_t{trim}_g000_22ghz = $&edge"',
                                               "let edge = g[2]", f'echo "gain_t{trim}_g000_26ghz = $&edge"']
         assert lines[index + 6] == "alterparam t0 = " + str(sweep.bits(trim)[0])
+
+
+def test_signature_reads_every_reference_unit():
+    line = next(line for line in sweep.signature() if line.startswith("let die_reference_ua"))
+    assert sweep.REFERENCE_UNITS == 40
+    assert line.count("[ids]") == 40 and "xpo_0." in line and "xpo_39." in line

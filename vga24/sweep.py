@@ -16,8 +16,8 @@ FREQUENCY = 24e9
 TABLE = Path(__file__).resolve().parent.parent / "data" / "trim_table.csv"
 # values that show two runs simulate one die
 DIE = ("s21_reference", "die_iref", "die_drain", "die_reference_ua")
-# the reference's output units in cells/vga_bias.sp, whose summed drain current is its output
-REFERENCE_UNITS = 40
+# the reference's output units, whose summed drain current is its output
+REFERENCE_UNITS = len(re.findall(r"(?m)^xpo_\d+ ", (Path(__file__).resolve().parent.parent / "cells" / "vga_bias.sp").read_text()))
 BAND_EDGES = (22e9, 26e9)
 
 SOURCE = "vsrc srcd 0 dc 0 ac {1-sp}"
