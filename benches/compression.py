@@ -27,8 +27,9 @@ LEVELS = (-35, -30, -25, -22, -20, -18, -16, -14, -12, -10, -8, -6)
 EXTRA_LEVELS = (-4, -2, 0, 2, 4, 6)
 SOURCE_OHM = 100.0
 STEP_PS = 1.25
-# a tone switched on pulls the stage-2 gate bias, which recovers through its 10 kohm feed in
-# about 12 ns, so shorter records read the 1 dB point 0.4 dB low
+# a tone switched on pulls the stage-2 gate bias, which recovers through its gate resistors;
+# on the first drawn core (10 kohm) that took about 12 ns, and 3 ns records read the 1 dB point
+# 0.4 dB low. the present core has 4 kohm resistors, and the record stays 60 ns
 STOP_NS = 60.0
 CYCLES = 24
 JOBS = 3

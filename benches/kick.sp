@@ -27,6 +27,11 @@ rsn inn 0 50
 clp outp 0 50f
 cln outn 0 50f
 
+* only (0, or 1 to 5) is a point of the rows: 0 runs all five kicks, and a kick's number runs
+* that kick alone, for the short point that a planted fault is aimed at
+vonly only 0 {only}
+ronly only 0 1k
+
 * 5 fC kicks, 10 ps long at 0.2 ns, one node pair a run
 * a kick on the p side alone is half differential and half common mode, and by
 * the stages' symmetry the difference and the mean of the pair hold the two modes
@@ -44,7 +49,13 @@ set nodep = ( xdut.cas1p xdut.xcore.drain1p xdut.out1p xdut.cas2p xdut.xcore.dra
 set noden = ( xdut.cas1n xdut.xcore.drain1n xdut.out1n xdut.cas2n xdut.xcore.drain2n )
 save xdut.cas1p xdut.cas1n xdut.xcore.drain1p xdut.xcore.drain1n xdut.out1p xdut.out1n xdut.cas2p xdut.cas2n xdut.xcore.drain2p xdut.xcore.drain2n
 option noinit
+let only = @vonly[dc]
 foreach k 1 2 3 4 5
+  if only gt 0
+    if only ne $k
+      continue
+    end
+  end
   alterparam kick = $k
   reset
   * every run starts from its own operating point, so no kick sees the tail

@@ -130,14 +130,18 @@ off and adds no mismatch of its own to iref. While st is high the injector (xinj
 must be pulled down at wake-up, and the pull-up kept its 2 um length for the same reason: with a
 10 um pull-up and a 1 um injector, the supply current of the macro at ss, -40 C and 1.08 V came
 within 4.2% of its final value 90 ns after pd fell, against 67 ns with the present sizes and 70 ns
-with the previous reference (scratch transients without the tone, 2026-12-24). pd cuts the pull-up
+with the previous reference (scratch transients without the tone, 2026-12-24). The wake testbench, with the
+tone, gives 69.7 ns at ss_cold and 56.9 ns at tt with the present sizes (``signoff run
+signoff/vga24.toml`` on commit 087cd63, run L of the datasheet), against 71.6 and 57.7 ns with
+the previous reference. pd cuts the pull-up
 and grounds st, so neither the injector nor the sense branch draws current in power-down. pd also
 pulls vbp to vdd, the NMOS gates of the reference to vss and cuts the supply compensation.
 
 The startup testbench (benches/startup.sp) starts the reference into vga_trim at code 6 and into
 the core with the macro's passives around it, from a 10 us supply ramp and from pd release out of
 an operating point solved with pd asserted, and prints each end current over the current of the
-good state found by .nodeset. ``signoff sim signoff/vga24.toml startup --corner tt --samples 0``
-on 2026-12-24, with the same working tree, gave 0.99999 in both cases against a good state of
-127.1 uA. The run records only the end currents, so the time that the reference takes to start
+good state found by .nodeset. Run L gave 0.99999 to 1.00000 in both cases at every corner,
+against a good state of 127.1 uA at tt. The code pins follow the ramped supply. At ss, 1.08 V,
+-40 C the operating point with pd asserted is reached only by ngspice's transient fallback,
+because some nodes float in power-down (see the datasheet, Power-down and wake-up). The run records only the end currents, so the time that the reference takes to start
 is not measured there.

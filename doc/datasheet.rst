@@ -58,7 +58,7 @@ Gain and trim codes
 Gain is the differential output voltage over the differential input voltage at the pins, with
 the 100 ohm source and 50 fF per side in place, at 24 GHz. Code 000 gives the maximum gain and
 each further bit of the thermometer code switches in one more dump cascode, so the gain falls
-by about 4.0, 6.3 and 6.8 dB per step at tt (model testbench, run J). The trim code adds 0 to
+by about 4.0, 6.3 and 6.8 dB per step at tt (model testbench, run L). The trim code adds 0 to
 15 DAC units to the 40 units of the reference current, and both stages follow it. A trim step
 moves the gain by at most 0.61 dB (data/trim_table.csv, from code 0 to 1 of the ss part at
 -40 C and 1.32 V).
@@ -89,14 +89,26 @@ Power-down and wake-up
 With pd asserted the reference, the DAC, the start-up branch and every RF gate are off. The two
 cascode-gate lines are inverters of pd, which pull to vss, the dump gates are held at vss, and
 the replica node is pulled down. After pd falls the reference starts, each stage's gate-bias
-line charges through its 1 kohm feed, and the output envelope settles within 1 dB in 57.7 ns at
-tt and 71.6 ns at ss, 1.08 V, -40 C (run J). The reference's own start time is not recorded. The
-startup testbench (``signoff sim signoff/vga24.toml startup --corner tt --samples 0``, run on
-2026-12-24 with the working tree of this change, not yet committed) found iref at 0.99999 of its
-good state 900 ns after the release. Most of the charge that the reference current brings onto
-the bias lines goes into the input coupling capacitors. Before the release the output lies 97 dB or more under its final value at every corner. The envelope below is from the
-wake testbench, which trims first and then releases pd with a 100 ps edge while a -40 dBm tone
-at 24 GHz is applied.
+line charges through its 1 kohm feed, and the output envelope settles within 1 dB in 56.9 ns at
+tt and 69.7 ns at ss, 1.08 V, -40 C (run L). The reference's own start time is not recorded. The
+startup testbench found iref at 0.99999 to 1.00000 of its good state 900 ns after the release
+and at the end of a 10 us supply ramp at every corner (run L). Before the release the output lies
+97.6 dB or more under its final value at every corner.
+
+Some nodes have no defined level in power-down: the drains of the CS devices of both stages,
+which sit between an off CS device and an off cascode, and the sources of the DAC units that
+are off, which sit between an off switch and an off unit. Only leakage sets them. A DC
+operating point with pd asserted therefore needs gmin stepping, and at ss, 1.08 V, -40 C
+ngspice reaches it only through its transient fallback after gmin and source stepping fail,
+which signoff reports for the startup testbench ("an operating point converged only by
+ngspice's transient fallback, so a node may float or be unsettled", run L). A simulation of
+the macro in power-down should start from a transient or expect that fallback. The nodes carry
+no current, and the wake testbench, which releases pd from such an operating point (at ss_cold
+also reached through the fallback), settles as above at every corner. A device to hold the CS drains would load every RF drain, so none is
+added.
+
+The envelope below is from the wake testbench, which trims first and then releases pd with a
+100 ps edge while a -40 dBm tone at 24 GHz is applied.
 
 .. image:: wake_envelope.png
 
@@ -106,13 +118,14 @@ Every figure is the specification's row at every sign-off corner (tt: tt, 1.2 V,
 ss with wcs passives, 1.08 V, 125 C; ss_cold: the same at -40 C; ff_cold: ff with bcs passives,
 1.32 V, -40 C), and where the row says so also at -40, 27 and 125 C on each of them. "Extracted"
 means the macro with the extracted core, "schematic" the reference, DAC and mirror from their
-schematics, and "model" the Python model. Run J is ``signoff run signoff/vga24.toml`` and run K
-``signoff run signoff/vga_core.toml``, both inside the clean-clone CI run of commit b6896df on
-2026-12-24. Run J ended SIGNOFF OPEN with only the pending rows failing, and both of its planted
-faults were caught. Run K ended SIGNOFF PASS (DRC, LVS, core_stability and the layout fault).
-The trimmed gain at a sign-off corner is the trim table's own entry, since the table is built on
-the same process corners, and the mismatch samples and the crossings are the evidence for the
-procedure.
+schematics, and "model" the Python model. Run L is ``signoff run signoff/vga24.toml`` on commit
+087cd63 (2026-12-24, 8 cores). It failed only on the rows of signoff/pending (band and the
+three noise rows) and on gain_trimmed_mismatch, then still listed as pending although met, and
+its three planted faults were caught. Run K is ``signoff run signoff/vga_core.toml`` inside the
+clean-clone CI run of commit b6896df (DRC, LVS, core_stability and the layout fault); the core
+has changed only in comments since. The trimmed gain at a sign-off corner is the trim table's
+own entry, since the table is built on the same process corners, and the mismatch samples and
+the crossings are the evidence for the procedure.
 
 .. list-table::
    :header-rows: 1
@@ -124,109 +137,129 @@ procedure.
      - Run, made from
    * - Maximum gain after trim, code held, -40, 27 and 125 C
      - 12 to 16 dB
-     - 14.25
-     - 12.31 (ss, -40 C)
-     - J, extracted
+     - 14.48
+     - 13.03 (ff, -40 C)
+     - L, extracted
    * - The same with vdd at 1.08 and 1.32 V
      - 12 to 16 dB
-     - 13.35, 14.45
-     - 12.78 (ss, 27 C, 1.08 V)
-     - J, extracted
+     - 13.96, 13.96
+     - 13.71 (ff, 27 C, 1.32 V) to 15.00 (ff, 27 C, 1.08 V)
+     - L, extracted
    * - The same, 12 mismatch samples at -40 and 125 C
      - 12 to 16 dB
-     - 12.68 to 17.53 at -40 C, 14.04 to 15.05 at 125 C
-     - 17.53 (tt, -40 C, sample 10), open
-     - J, extracted
+     - 13.76 to 15.25 at -40 C, 14.20 to 14.81 at 125 C
+     - 15.25 (tt, -40 C, sample 12)
+     - L, extracted
+   * - Reference current of each mismatch sample over the nominal die's, 27 C (project row)
+     - 0.94 to 1.06
+     - 0.955 to 1.054
+     - 1.054 (sample 9)
+     - L, schematic reference
    * - Untrimmed gain at trim code 6
      - printed
-     - 13.23
-     - 7.93 (ss, -40 C) to 15.16 (ff, -40 C)
-     - J, extracted
+     - 13.96
+     - 9.28 (ss, 125 C) to 15.09 (ff, 125 C)
+     - L, extracted
    * - Gain control range, 000 to 111
      - at least 15 dB
-     - 17.16
-     - 16.44 (ss_hot)
-     - J, extracted
+     - 17.21
+     - 16.55 (ss_hot)
+     - L, extracted
    * - Gain at 22 and 26 GHz against 24 GHz, code 000
      - at least -3 dB (project row)
-     - -8.89
-     - -9.79 (ss, -40 C), open
-     - J, extracted
+     - -8.96
+     - -10.20 (ss, -40 C), open
+     - L, extracted
    * - Gain falls at every thermometer step
      - stretch
      - yes
      - yes
-     - J, extracted
+     - L, extracted
    * - Least mu, 100 ohm differential ports, 1 to 60 GHz, every code
      - above 1
      - 1.065
      - 1.049 (ss_cold)
-     - J and K, extracted
+     - L and K, extracted
    * - Least mu, 25 ohm common-mode ports, -40, 27 and 125 C
      - above 1 (project rows)
      - 1.085
      - 1.069 (ss, -40 C)
-     - J, extracted
+     - L, extracted
    * - Kick growth
      - at most 0.3 (project row)
-     - 0.0009
+     - 0.0013 (-40 C)
      - 0.0013 (tt, -40 C)
-     - J, extracted
+     - L, extracted
    * - Kick decay
      - at most 0.5 (project row)
-     - 0.041
-     - 0.060 (ss, 27 C)
-     - J, extracted
+     - 0.035 (125 C)
+     - 0.048 (ss, -40 C)
+     - L, extracted
    * - CS headroom above VDSAT, trim 0 and 15, every code
      - at least 80 mV (project row)
-     - 256.8
-     - 107.1 (ss, 125 C)
-     - J, extracted
-   * - Noise figure, 24 GHz, code 000
+     - 251.3
+     - 101.9 (ss, 125 C)
+     - L, extracted
+   * - Noise figure, 24 GHz, code 000, each corner's own temperature
      - at most 8 dB
-     - 7.94
-     - 10.92 (ss_hot), open
-     - J, extracted
+     - 7.87
+     - 10.73 (ss_hot), open
+     - L, extracted
+   * - The same at -40, 27 and 125 C (project row)
+     - at most 8 dB
+     - 6.67, 7.87, 9.56
+     - 10.73 (ss, 125 C), open
+     - L, extracted
+   * - The same at 27 C with vdd at 1.08 and 1.32 V (project row)
+     - at most 8 dB
+     - 8.10, 7.99
+     - 8.59 (ss, 1.08 V), open
+     - L, extracted
    * - Wake-up, within 1 dB after pd release
      - at most 200 ns
-     - 57.7
-     - 71.6 (ss_cold)
-     - J, extracted
+     - 56.9
+     - 69.7 (ss_cold)
+     - L, extracted
    * - Output before the release over its final value
      - under -20 dB (testbench check)
-     - -102.0
-     - -97.0 (ss_hot)
-     - J, extracted
+     - -102.2
+     - -97.6 (ss_hot)
+     - L, extracted
    * - Gain of the woken macro, trimmed
      - 12 to 16 dB
-     - 14.24
-     - 12.28 (ss_cold)
-     - J, extracted
+     - 14.47
+     - 13.02 (ff_cold)
+     - L, extracted
    * - Supply current, trim 15, highest over the gain codes
      - at most 20 mA
-     - 11.81
-     - 12.73 (ff_cold)
-     - J, extracted
-   * - Power-down current, 125 C
+     - 12.99
+     - 13.03 (ff_cold)
+     - L, extracted
+   * - The same at 125 C (idle testbench, power_down_current points)
+     - at most 20 mA
+     - 16.15
+     - 18.12 (ff, bcs, 1.32 V)
+     - L, extracted
+   * - Power-down current, 125 C, the higher of the two pin states
      - at most 5 uA
-     - 0.331
-     - 1.242 (ff_cold)
-     - J, extracted
+     - 0.785
+     - 2.941 (ff_cold, pins high)
+     - L, extracted
    * - Reference after a supply ramp and after pd release, over its good state
      - 0.9 to 1.1
-     - 0.99997
-     - 0.99997 (tt) to 1.00000
-     - J, extracted core with the reference and DAC from their schematics
+     - 0.99999
+     - 0.99999 (tt) to 1.00000
+     - L, extracted core with the reference and DAC from their schematics
    * - Model maximum gain against the transistors
      - within 1 dB
-     - 0.005
-     - 0.011 (ff_cold)
-     - J, model and extracted
+     - 0.011
+     - 0.015 (ff_cold)
+     - L, model and extracted
    * - Input 1 dB compression
      - at least -22 dBm (stretch)
-     - -14.8
-     - -15.1 (ss_cold)
-     - J, model
+     - -14.9
+     - -16.1 (ss_cold)
+     - L, model
 
 Rows still open, with their best figures and the attempts made, are in signoff/pending, which CI
 prints.
@@ -270,7 +303,7 @@ the die. Because the currents are read with the gates forced and the tanks with 
 ground, the maximum gain is the exact cascade of the two stages, and the model's error measures
 its bookkeeping. The steps leave out the change of stage 2's input admittance with the code.
 
-.. list-table:: Model against the extracted transistors at 24 GHz, gain code 000 (run J)
+.. list-table:: Model against the extracted transistors at 24 GHz, gain code 000 (run L)
    :header-rows: 1
 
    * - Corner
@@ -282,44 +315,45 @@ its bookkeeping. The steps leave out the change of stage 2's input admittance wi
      - Noise figure, model and transistors (dB)
      - Input 1 dB compression, model (dBm)
    * - tt
-     - 8
-     - 14.25, 14.25
-     - 0.005
-     - 4.02, 6.33, 6.87
-     - 4.02, 6.30, 6.84
-     - 7.94, 7.94
-     - -14.8
+     - 7
+     - 14.49, 14.48
+     - 0.011
+     - 4.04, 6.35, 6.88
+     - 4.04, 6.32, 6.85
+     - 7.86, 7.87
+     - -14.9
    * - ss_hot
      - 15
-     - 12.51, 12.51
-     - 0.004
-     - 3.84, 6.13, 6.69
-     - 3.76, 6.05, 6.64
-     - 10.93, 10.92
-     - -15.1
+     - 13.09, 13.08
+     - 0.013
+     - 3.89, 6.17, 6.71
+     - 3.80, 6.09, 6.66
+     - 10.72, 10.73
+     - -15.4
    * - ss_cold
      - 15
-     - 12.31, 12.31
-     - 0.006
-     - 3.68, 6.07, 6.88
-     - 3.69, 6.04, 6.84
-     - 7.78, 7.79
-     - -15.1
+     - 13.72, 13.70
+     - 0.011
+     - 3.77, 6.15, 6.91
+     - 3.79, 6.13, 6.88
+     - 7.34, 7.35
+     - -16.1
    * - ff_cold
      - 4
-     - 14.17, 14.16
-     - 0.011
-     - 3.78, 6.16, 6.96
-     - 3.83, 6.17, 6.92
-     - 6.00, 6.00
-     - -14.3
+     - 13.04, 13.03
+     - 0.015
+     - 3.70, 6.10, 6.93
+     - 3.74, 6.09, 6.89
+     - 6.32, 6.33
+     - -13.4
 
-The model's steps turn the phase by 1.4, 2.6 and 6.3 degrees at tt. In the model, stage 1
-carries 60% of the added noise at tt (the first Friis term over the sum of both, run J). The
-boost of the gate coils is 1.10 in stage 1 and 1.18 in stage 2 at tt, the gate loops resonate
-at 38.7 and 31.9 GHz, the tanks peak at 24.0 and 24.4 GHz, and the gain moves 2.9 dB per dB of
-stage current. The model testbench also prints the split of the whole macro's added noise by
-element group, which ``make noise`` records element by element in data/noise_split.csv.
+The model's steps turn the phase by -1.5, 2.5 and 6.3 degrees at tt. In the model, stage 1
+carries 61% of the added noise at tt and 52% at ss_hot (the first Friis term over the sum of
+both, run L). The boost of the gate coils is 1.10 in stage 1 and 1.18 in stage 2 at tt, the
+gate loops resonate at 38.7 and 31.9 GHz, the tanks peak at 24.0 and 24.4 GHz, and the gain
+moves 2.9 dB per dB of stage current (run L). The model testbench also prints the split of the
+whole macro's added noise by element group, which ``make noise`` records element by element in
+data/noise_split.csv.
 
 Input compression
 ~~~~~~~~~~~~~~~~~
@@ -372,7 +406,9 @@ With pd asserted, the supply current at 125 C splits over the blocks as below, t
 the two states of the code pins (all low and all high). The RF stacks draw part of their
 leakage through the load coils and shunts, which are sensed apart from the core's own vdd pin.
 The figures are from ``make leakage`` (benches/leakage.py, a transient as the idle testbench
-takes it) on 2026-12-23 at commit 7c11872, and the limit is 5 uA for the whole macro.
+takes it) on 2026-12-24 at commit 087cd63, and the limit is 5 uA for the whole macro. The
+reference leaks most: its 0.5 um PMOS mirror and cascode units, sized for matching, hold the
+whole supply with their gates pulled to vdd.
 
 .. list-table::
    :header-rows: 1
@@ -384,22 +420,22 @@ takes it) on 2026-12-23 at commit 7c11872, and the limit is 5 uA for the whole m
      - Reference (uA)
      - DAC (uA)
    * - ff, bcs, 1.32 V
-     - 1.265
+     - 2.941
      - 0.510
      - 0.340
-     - 0.360
-     - 0.055
+     - 2.036
+     - 0.056
    * - tt, typ, 1.2 V
-     - 0.336
+     - 0.785
      - 0.125
      - 0.082
-     - 0.113
+     - 0.562
      - 0.016
    * - ss, wcs, 1.08 V
-     - 0.090
+     - 0.192
      - 0.033
-     - 0.010
-     - 0.041
+     - 0.011
+     - 0.143
      - 0.005
 
 The four parts add up to the macro's current within 0.001 uA.
@@ -458,23 +494,27 @@ Known limits
 ------------
 - The boosted stages are regenerative and the band is narrow. At tt, code 000 and trim 8 the
   band within 3 dB of the 24 GHz gain runs from 23.15 to 25.17 GHz, and 22 and 26 GHz are
-  8.9 and 7.7 dB down (``make plots``, 2026-12-24), so the band row (at least -3 dB) is open
-  at -9.79 dB worst (run J). Four attempts at stagger-tuned, lower-Q tanks are recorded in
+  8.9 and 7.7 dB down (``make plots``, 2026-12-24, the previous reference), so the band row
+  (at least -3 dB) is open at -10.20 dB worst (run L). Four attempts at stagger-tuned, lower-Q tanks are recorded in
   doc/failures.rst. The load coils, outside the core, must be re-centred after
   any change of the drawn core.
-- The gain moves about 2.6 to 3.0 dB per dB of stage current (model testbench, run J), so the
-  untrimmed gain at code 6 spans 7.93 dB (ss, -40 C) to 15.16 dB (ff, -40 C) over the corners
-  and temperatures. Every process corner trims into the window. Of the twelve mismatch samples
-  at tt, eleven hold 12.68 to 15.79 dB at -40 C and 125 C, and sample 10, whose tester S21 is
-  5 dB above tt, trims to code 0 and rises to 17.53 dB at -40 C.
+- The gain moves about 2.6 to 3.0 dB per dB of stage current (model testbench, run L), so the
+  untrimmed gain at code 6 spans 9.28 dB (ss, 125 C) to 15.09 dB (ff, 125 C) over the corners
+  and temperatures. Every process corner trims into the window, and the twelve mismatch samples
+  at tt hold 13.76 to 15.25 dB at -40 C and 125 C, with their reference currents within 0.955
+  to 1.054 of the nominal die's (run L). A die whose tester S21 lies more than 1 dB beyond the
+  table's ss or ff part, or for which no code holds 12 to 16 dB over the table's temperatures
+  and supplies, is refused by the procedure.
 - The trimmed gain at a sign-off corner is the trim table's own entry, because the table is
   generated on the same process corners that CI judges. The mismatch samples and the crossings
   are the dies the table was not built on, and their misses are listed in signoff/pending.
-- At a held code the gain moves by -0.90 and +0.20 dB at tt from 1.2 V to 1.08 and 1.32 V. The
-  least held gain (12.31 dB) is at ss, 1.08 V, -40 C.
-- The noise figure is 7.94 dB at tt and 10.92 dB at ss_hot, over the 8 dB limit there.
-  The input pair alone gives 3.12 and 4.43 dB. Stage 2 carries 40% of the added noise at tt and
-  49% at ss_hot, and the stage-1 cascodes 22% and 20% (``make noise``, commit c795ce1). Moving
+- At a held code the gain moves by -0.51 and -0.52 dB at tt from 1.2 V to 1.08 and 1.32 V. The
+  least held gain (13.03 dB) is at ff, 1.32 V, -40 C (run L).
+- The noise figure is 7.87 dB at tt and 10.73 dB at ss_hot, over the 8 dB limit there, and it
+  rises with temperature on every part: at 125 C it is 9.56 dB on the tt part and 8.90 dB on
+  the ff part, and at 27 C and 1.08 V 8.10 dB on the tt part (run L). The input pair alone
+  gives 3.11 and 4.41 dB. Stage 2 carries 39% of the added noise at tt and 48% at ss_hot, and
+  the stage-1 cascodes 22% and 20% (model testbench, run L). Moving
   gain into stage 1 with its load shunts lowered the figure at ss_hot to 9.6 dB but the range
   under 15 dB (Design failures).
 - The wake testbench follows the output for 120 ns after the release, so it proves settling up

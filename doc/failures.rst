@@ -325,3 +325,60 @@ the unit tests, which CI now runs beside the sign-off, slowed the first trim run
 kick point is now also split by gain code, 72 runs of about 1.5 minutes that fill the cores as
 they free, and the core's own sign-off runs on two cores. The CI of commit b6896df took
 38 minutes, with the same figures.
+
+Reference matched by a longer pair
+----------------------------------
+The first attempt at the 6% budget for the reference current kept K at 8 and lengthened the
+pair to 0.5 and then 1 um (scratch runs of the vga_bias block testbench with 12 mismatch
+samples, 2026-12-24). The spread narrowed, but the long pair no longer tracks the CS devices:
+iref went 0.76 and 1.25 times its 27 C value at -40 and 125 C and the CS gm fell to 0.88 of its
+27 C value when cold, against 0.999 and 1.008 with the short pair. The pair's lower gate-source
+voltage also put n1 near 0.4 V, which left the start-up injector half on (st a few hundred mV)
+so that it, not the pair, set the spread. The short-channel pair stays.
+
+Reference matched by width in one instance
+------------------------------------------
+Ten times the short pair's width and current at K of 8, drawn as one instance of many fingers,
+still left 13.5% between the outer sample and the nominal die. The kit draws its 2 nm length
+mismatch once per instance, whatever the width or finger count, so the length term of a single
+wide instance does not average down. The pair is now unit instances (36 and 36 PMOS mirror units,
+16 and 16 NMOS pair units at K of 32), each with its own draw, and the 12 samples fall within
+-3.9 to +4.0% at 27 C and -4.4 to +4.6% at -40 C (σ 2.2%, block testbench, scratch,
+2026-12-24), against -29.6 to +20.1% before.
+
+Supply compensation amplifying the pair offset
+----------------------------------------------
+With the units in place the first unit-instance core still spread more than its pair alone
+would (block testbench, scratch, 2026-12-24): the rhigh resistor that injects a
+supply-dependent current into R took its share from the pair's own node, so that an offset in
+the pair moved the injected current the same way. The injection now
+comes through the diode-connected xdc at a lower level, so xrc carries about 19% of R's current
+and the pair offset no longer steers it. iref moves by -7 and +5% over rhigh's 1020 and
+1700 ohm per square corners with everything else typical (comment in cells/vga_bias.sp).
+
+Slow wake from the first start-up sizing
+----------------------------------------
+With the larger core the first start-up sizing (a 10 um start-up device and a 1 um injector)
+made the wake transient 91.6 ns at ss_cold, against 71.6 ns before, since the injector brought
+the larger core's nodes up slowly. The start-up device is back at 2 um and the injector is
+4 um, and a supply-current transient of the macro without the tone (ss_cold, trim 14, the
+measure that the wake-up note above used) settles within 4.2% after 67 ns against 70 ns with
+the previous reference.
+
+CI over its ceiling with the matched reference
+----------------------------------------------
+The clean-clone CI run of commit d0a3c9a took 41 minutes (2410 s) against the 40 minute ceiling.
+The matched reference has 171 devices where the previous one had 59, about 17% more
+transistors in every run of the macro, and the spec runs of the macro alone filled the 8 cores
+for 36 minutes (run L: 287 core-minutes, of which the kicks 113, the wake transients 92, the
+trim runs 34 and stab 24). The three planted faults then ran side by side for 5.4 minutes, each
+on two cores: the stability fault on the four points of the stability row, the trim fault on the
+twelve points of gain_trimmed, and the kick fault's five kicks, each slowed to over a minute by
+the growing ring. Unit instances of the reference's 0.5 um PMOS mirrors were merged four to one
+in a scratch variant (the kit's 2 nm length mismatch is 0.4% a unit there), but the redrawn
+mismatch samples spread to 5.2% at -40 C in the block testbench, too near the 6% budget to
+take, and ngspice's KLU solver ran a stab point 2.5 times slower. Each fault is now aimed at one
+point of its row where it is caught, through a project row of that point alone (stability at tt,
+the trimmed gain at ss_hot, and the stage-2 cascode-gate kick at tt, gain code 000 and trim 15,
+where a new parameter of the kick testbench runs one kick); all three are caught and the faults
+take 2.6 minutes. The supply rows no longer repeat ss_hot's points under the name ss_cold.

@@ -44,41 +44,51 @@ and compares it with the extracted macro at the trim code that the procedure ret
 |---|---|---|---|---|---|---|
 | mu_min | 1.065 | 1.049 (ss, -40 C) | stability, stability_temperature_tt, _ss, _ff | at least 1 | met | extracted |
 | mu_cm_min | 1.085 | 1.069 (ss, -40 C) | stability_common_mode, and _tt, _ss, _ff | at least 1 | met | extracted |
-| headroom_mv | 256.8 | 107.1 (ss, 125 C) | headroom | at least 80 mV | met | extracted |
-| growth | 0.0009 | 0.0013 (tt, -40 C) | kick_growth | at most 0.3 | met | extracted |
-| decay | 0.041 | 0.060 (ss, 27 C) | kick_decay | at most 0.5 | met | extracted |
-| gain_db (trimmed) | 14.25 | 12.31 (ss, -40 C) | gain_trimmed | 12 to 16 dB | met | extracted |
-| gain_db (trimmed, 1.08 and 1.32 V) | 13.35, 14.45 | 12.78 (ss, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | met | extracted |
-| gain_db (trimmed, 12 samples) | 12.68 to 17.53 at -40 C, 14.04 to 15.05 at 125 C | 17.53 (sample 10, -40 C) | gain_trimmed_mismatch | 12 to 16 dB | open | extracted |
-| gain_untrimmed_db | 13.23 | 7.93 (ss, -40 C) to 15.16 (ff, -40 C) | gain_untrimmed | printed | | extracted |
-| range_db | 17.16 | 16.44 (ss_hot) | gain_range | at least 15 dB | met | extracted |
-| band_db | -8.89 | -9.79 (ss, -40 C) | band | at least -3 dB | open | extracted |
+| headroom_mv | 251.3 | 101.9 (ss, 125 C) | headroom, headroom_probes (32 probes read at every point) | at least 80 mV | met | extracted |
+| growth | 0.0013 (-40 C) | 0.0013 (tt, -40 C) | kick_growth, kick_growth_ring | at most 0.3 | met | extracted |
+| decay | 0.035 (125 C) | 0.048 (ss, -40 C) | kick_decay | at most 0.5 | met | extracted |
+| gain_db (trimmed) | 14.48 | 13.03 (ff, -40 C) | gain_trimmed | 12 to 16 dB | met | extracted |
+| gain_db (trimmed, 1.08 and 1.32 V) | 13.96, 13.96 | 13.71 (ff, 1.32 V) to 15.00 (ff, 1.08 V) | gain_trimmed_supply | 12 to 16 dB | met | extracted |
+| gain_db (trimmed, 12 samples) | 13.76 to 15.25 at -40 C, 14.20 to 14.81 at 125 C | 15.25 (sample 12, -40 C) | gain_trimmed_mismatch | 12 to 16 dB | met | extracted |
+| reference_ratio (12 samples) | 0.955 to 1.054 | 1.054 (sample 9) | reference_mismatch | 0.94 to 1.06 | met | extracted core, schematic reference |
+| gain_untrimmed_db | 13.96 | 9.28 (ss, 125 C) to 15.09 (ff, 125 C) | gain_untrimmed | printed | | extracted |
+| range_db | 17.21 | 16.55 (ss_hot) | gain_range | at least 15 dB | met | extracted |
+| band_db | -8.96 | -10.20 (ss, -40 C) | band | at least -3 dB | open | extracted |
 | steps_monotonic | 1 | 1 | gain_steps_monotonic | stretch | met | extracted |
-| nf_db | 7.94 | 10.92 (ss_hot) | noise_figure | at most 8 dB | open at ss_hot | extracted |
-| settle_ns | 57.7 | 71.6 (ss_cold) | wake_up | at most 200 ns | met | extracted |
-| off_db (wake) | -102.0 | -97.0 (ss_hot) | wake testbench check | under -20 dB | met | extracted |
-| gain_db (wake) | 14.24 | 12.28 (ss_cold) | function_tt, function | 12 to 16 dB | met | extracted |
-| idd_ma | 11.81 | 12.73 (ff_cold) | supply_current | at most 20 mA | met | extracted |
-| ipd_ua | 0.331 (125 C) | 1.242 (ff_cold, 125 C) | power_down_current | at most 5 uA | met | extracted |
-| iref_ratio | 0.99997 | 0.99997 (tt) to 1.00000 | startup | 0.9 to 1.1 | met | extracted core, schematic reference and DAC |
-| gain_error_db | 0.005 | 0.011 (ff_cold) | model_gain | at most 1 dB | met | model and extracted |
-| p1db_dbm | -14.8 | -15.1 (ss_cold) | model_p1db | stretch, at least -22 dBm | met | model |
+| nf_db | 7.87 | 10.73 (ss_hot) | noise_figure | at most 8 dB | open at ss_hot | extracted |
+| nf_db (-40, 27 and 125 C) | 6.67, 7.87, 9.56 | 10.73 (ss, 125 C) | noise_figure_temperature | at most 8 dB | open at 125 C on every part and on ss at 27 C | extracted |
+| nf_db (1.08 and 1.32 V) | 8.10, 7.99 | 8.59 (ss, 1.08 V) | noise_figure_supply | at most 8 dB | open on tt at 1.08 V and on ss | extracted |
+| settle_ns | 56.9 | 69.7 (ss_cold) | wake_up | at most 200 ns | met | extracted |
+| off_db (wake) | -102.2 | -97.6 (ss_hot) | wake testbench check | under -20 dB | met | extracted |
+| gain_db (wake) | 14.47 | 13.02 (ff_cold) | function_tt, function | 12 to 16 dB | met | extracted |
+| idd_ma | 12.99 | 13.03 (ff_cold) | supply_current | at most 20 mA | met | extracted |
+| idd_ma at 125 C | 16.15 | 18.12 (ff, bcs, 1.32 V) | printed by the idle testbench for the power_down_current row | at most 20 mA | met | extracted |
+| ipd_ua | 0.785 (125 C) | 2.941 (ff_cold, 125 C) | power_down_current | at most 5 uA | met | extracted |
+| iref_ratio | 0.99999 | 0.99999 (tt) to 1.00000 | startup | 0.9 to 1.1 | met | extracted core, schematic reference and DAC |
+| gain_error_db | 0.011 | 0.015 (ff_cold) | model_gain | at most 1 dB | met | model and extracted |
+| p1db_dbm | -14.9 | -16.1 (ss_cold) | model_p1db | stretch, at least -22 dBm | met | model |
 | core mu_min | 1.065 | 1.049 (ss_cold) | core_stability (signoff/vga_core.toml) | at least 1 | met | extracted |
 
 "Extracted" figures simulate the core extracted from its layout (build/vga_core.gds,
 capacitance only) inside the macro, whose coils, resistors, capacitors, reference and DAC are
 simulated from their schematics. tt is 1.2 V and 27 C unless a temperature or supply is given,
-and ss at -40 C is the ss_hot and ss_cold corners' common point. Every figure is from run J,
-`signoff run signoff/vga24.toml` inside the clean-clone CI run of commit b6896df on 2026-12-24
-(core_stability from run K, `signoff run signoff/vga_core.toml` in the same CI run). Run J ended
-SIGNOFF OPEN with only the pending rows failing (band, noise_figure, gain_trimmed_mismatch) and
-both circuit faults caught, and run K SIGNOFF PASS with the layout fault caught. The CI run
-took 38 minutes on 8 cores. Later commits change documents and the pending list's text only.
+and ss at -40 C is the ss_hot and ss_cold corners' common point. Every figure is from run L,
+`signoff run signoff/vga24.toml` on commit 087cd63 (2026-12-24, on 8 cores, 41.5 minutes by
+itself), except core mu_min, which is from run K, `signoff run signoff/vga_core.toml` inside the
+clean-clone CI run of commit b6896df; the core has changed only in comments since, and the
+clean-clone CI run of commit d0a3c9a ended SIGNOFF PASS on it again. Run L ended with only the
+pending rows failing (band and the three noise rows) and its three circuit faults caught; it
+also reported gain_trimmed_mismatch, met, as still pending, and that row has left the list.
+The clean-clone CI run of commit d0a3c9a printed the same figures for the rows it shares with
+run L and took 41 minutes; later commits aim the planted faults at one point each, which cut the
+faults' share of a run from 5.4 to 2.6 minutes (Design failures, CI over its ceiling with the
+matched reference).
 
 The trimmed gain at a sign-off corner is the trim table's own entry, because the table is
 generated on the process corners that CI judges, so those rows prove little about the
 procedure. The twelve mismatch samples and the crossings (doc/crossings.rst) are the dies the
-table was not built on, and their misses stand in signoff/pending.
+table was not built on; the samples hold 12 to 16 dB, and the crossings' misses stand in
+signoff/pending.
 
 The rows still open, with their best figures and attempts, are in signoff/pending, which CI
 prints. The datasheet (doc/datasheet.rst) gives the same figures with the model's beside the
