@@ -357,20 +357,18 @@ data/noise_split.csv.
 
 Input compression
 ~~~~~~~~~~~~~~~~~
-The record below was made on the first drawn core (commit 14fb798), before the input coils,
-the rppd stage-1 load shunt and the halved dumps, and it was not re-run on the present stages,
-whose model figure is in the table above. At tt, 27 C, 1.2 V and gain code 000, at the trim code
-that the procedure returned for that die (6), the extracted macro compressed by 1 dB at
--8.2 dBm available from the 100 ohm source, and the model gave -14.4 dBm. ``make compression`` (benches/compression.py) applies one
-24 GHz tone per level and takes the gain as the ratio of the output and input pin voltages'
-fundamentals over the last 24 periods of a 60 ns record. A tone switched on pulls the stage-2
-gate bias, which on that core recovered through 10 kohm gate resistors in about 12 ns, so shorter
-records read the point low (0.4 dB at 3 ns). The present core has 4 kohm gate resistors
-(xrg2p and xrg2n in cells/vga24.sp), and its recovery has not been recorded. The small-signal
-gain of the record is 14.91 dB against 15.01 dB from AC, because the trapezoidal rule at 1.25 ps tunes the narrow tank slightly low.
-The gain rises by 0.24 dB up to about -16 dBm before it falls.
+At tt, 27 C, 1.2 V and gain code 000, at the trim code that the procedure returns for the die
+(7), the extracted macro compresses by 1 dB at -14.80 dBm available from the 100 ohm source,
+and the model gives -14.94 dBm at the same point (run L). ``make compression``
+(benches/compression.py) applies one 24 GHz tone per level and takes the gain as the ratio of
+the output and input pin voltages' fundamentals over the last 24 periods of a 60 ns record. A
+tone switched on pulls the stage-2 gate bias, which recovers through the 4 kohm gate resistors
+(xrg2p and xrg2n in cells/vga24.sp); on the first drawn core, with 10 kohm, that took about
+12 ns, and a 3 ns record read the point 0.4 dB low. The small-signal gain of the record is
+14.52 dB against 14.48 dB from AC. The gain falls steadily from the smallest level, without the
+expansion that the first drawn core showed (0.24 dB up to about -16 dBm).
 
-.. list-table:: Gain of the extracted macro against the available input level, tt, code 000, trim 6
+.. list-table:: Gain of the extracted macro against the available input level, tt, code 000, trim 7
    :header-rows: 1
 
    * - Level (dBm)
@@ -384,21 +382,21 @@ The gain rises by 0.24 dB up to about -16 dBm before it falls.
      - -8
      - -6
    * - Gain (dB)
-     - 14.91
-     - 14.97
-     - 15.07
-     - 15.15
-     - 15.14
-     - 14.98
-     - 14.57
-     - 13.82
-     - 12.74
+     - 14.52
+     - 14.35
+     - 14.05
+     - 13.66
+     - 13.43
+     - 13.10
+     - 12.62
+     - 11.92
+     - 10.91
 
-The record is data/compression.csv (``make compression`` on 2026-12-23 at commit 14fb798). The model reads the point about 6 dB
-low. It takes each stage's output as compressed by 1 dB when its peak swing reaches its
-cascodes' margin above VDSAT (0.49 V per side at tt), and combines the stages' limits as if
-each were a cubic term, while the transistors expand first and reach 1 dB with about 1.17 V of
-differential output swing.
+The record is data/compression.csv (``make compression`` on 2026-12-24 at commit 346f823, about
+50 minutes on three cores). The model reads the point within 0.2 dB here. It takes each stage's
+output as compressed by 1 dB when its peak swing reaches its cascodes' margin above VDSAT
+(0.49 V per side at tt) or its gate transfer has lost 1 dB, and combines the stages' limits as
+if each were a cubic term.
 
 Power-down current by block
 ---------------------------
@@ -522,13 +520,12 @@ Known limits
   Its tone is set 0.3% below 24 GHz, by the trapezoidal rule's frequency warping at its fixed
   1.25 ps step, so that the envelope reads the circuit at 24 GHz (within 0.03 dB of AC).
 - At the crossings of the specification's ranges that no sign-off corner holds (``make
-  crossings``, commit c795ce1), ss transistors with bcs passives at 1.08 V hold 11.55 dB at
-  -40 C, under the 12 dB limit, because the stage-2 rsil load shunts are low on bcs parts and
-  fall further when cold while the procedure predicts the drift of an ss or tt part, and at
-  125 C leave the CS devices 48.8 mV of headroom, because R is low on bcs parts and the stage
-  current rises when hot. The noise figure misses at three of the four crossings (9.4 to
-  10.0 dB).
-- The input compression record is from the first drawn core (see Input compression). The
-  model's gain steps leave out the change of stage 2's input admittance with the code.
+  crossings``, commit 346f823), ss transistors with bcs passives at 1.08 V trim to code 7 and
+  hold 11.77 dB at -40 C and 11.27 dB at 125 C, under the 12 dB limit, because the procedure
+  predicts the drift of a part with its own passives while the stage-2 rsil load shunts are low
+  on bcs parts; at 125 C they also leave the CS devices 47.9 mV of headroom, because R is low on
+  bcs parts and the stage current rises when hot. The noise figure misses at three of the four
+  crossings (9.36 to 10.43 dB).
+- The model's gain steps leave out the change of stage 2's input admittance with the code.
 - The least differential mu is at 1 GHz, the lowest frequency of the stability testbench, so
   mu below 1 GHz is not covered.

@@ -212,7 +212,7 @@ extracted core; an open row is on the pending list with its best figure and its 
      - serious
      - The trim table holds each process curve at -40, 27 and 125 C and at 1.08 and 1.32 V, and the procedure chooses the code whose predicted drift window is centred nearest 14 dB. The reference is 44 units at code 0, so no step in the table exceeds 0.60 dB.
      - procedure tests, gain_trimmed rows
-     - met on the process corners; the mismatch samples miss at -40 C (gain_trimmed_mismatch, open)
+     - met on the process corners and on the mismatch samples (13.76 to 15.25 dB, run L)
    * - V8
      - Noise figure 10.8 dB at ss_hot.
      - serious
@@ -230,7 +230,7 @@ extracted core; an open row is on the pending list with its best figure and its 
      - minor
      - Each stage's array holds one replica finger of its own CS finger, 2 um by 0.13 um, with dummies.
      - gain_trimmed_mismatch
-     - built; the mismatch row is open
+     - built; the mismatch row is met (run L)
    * - V11
      - Wake-up of 144 ns, set by about 30 ns on vbias.
      - minor
@@ -286,7 +286,7 @@ Review of the revised plan
      - serious
      - iref is 40 units at code 0 (44 until the hottest mismatch sample needed a lower code 0). The gain moves about 3 dB per dB of stage current, so the spread had to come down first: with R all rppd the held gain at code 6 spans 9.6 dB (ss) to 15.5 dB (ff) at 27 C on the present extraction, which 15 steps of at most 0.61 dB span (data/trim_table.csv).
      - procedure tests, gain_trimmed
-     - met on the process corners; open for the mismatch samples
+     - met on the process corners and the mismatch samples (run L); steps at most 0.61 dB
 
 Review of the landed core
 -------------------------
@@ -342,13 +342,13 @@ document. The state column gives the present figures, from the runs named under 
      - serious
      - Said in the README, the datasheet and here: the table is built on the process corners that CI judges, and the mismatch samples and the crossings are the dies it was not built on.
      - gain_trimmed_mismatch, ``make crossings``
-     - documented; the mismatch row and the crossing misses stand in signoff/pending
+     - documented; the mismatch row is met (run L), and the crossing misses stand in signoff/pending
    * - W7
      - Crossing misses were taken off signoff/pending while still unmet.
      - serious
      - ``make crossings`` re-run on this design, and every miss stands in signoff/pending with its reason.
      - doc/crossings.rst, signoff/pending
-     - re-run at commit c795ce1 (doc/crossings.rst): 11.55 dB of held gain and 48.8 mV of headroom at ss with bcs passives, and the noise figure at three crossings, stand in signoff/pending
+     - re-run at commit 346f823 with the matched reference (doc/crossings.rst): 11.77 and 11.27 dB of held gain at -40 and 125 C and 47.9 mV of headroom at ss with bcs passives, and the noise figure at three crossings, stand in signoff/pending
    * - W8
      - The wake measurement returns zero settling time when the envelope never leaves 1 dB, so an output that never shut off would pass.
      - serious
@@ -483,7 +483,7 @@ extracted); its figures are the ones under Budgets.
      - The compression record was from the first drawn core.
      - ``make compression`` on the present core.
      - data/compression.csv, the datasheet's Input compression
-     - see the datasheet
+     - re-run: -14.80 dBm on the extracted macro at tt, trim 7, against -14.94 dBm from the model (``make compression``, commit 346f823)
    * - N8
      - cells/vga_bias.sp called R all rppd while an rhigh resistor injected current into it.
      - The comment gives xrc's share (about 19% of R's current at tt) and iref's move over rhigh's sheet corners alone (-7 and +5%).
@@ -569,7 +569,7 @@ figures are at the trimmed code, gain code 000.
      - met
    * - CS VDS above VDSAT, every corner, temperature, trim and gain code
      - at least 80 mV
-     - 101.9 mV (ss, 125 C), 32 probes read at every point (run L); 48.8 mV at the ss, bcs, 1.08 V, 125 C crossing (make crossings, see doc/crossings.rst)
+     - 101.9 mV (ss, 125 C), 32 probes read at every point (run L); 47.9 mV at the ss, bcs, 1.08 V, 125 C crossing (make crossings, commit 346f823, doc/crossings.rst)
      - met at the corners; the crossing is open
    * - Gain at 22 and 26 GHz against 24 GHz, code 000
      - at least -3 dB (goal -1.5 dB)

@@ -119,7 +119,7 @@ make test
 | `make share` | the stage-2 share testbench (dumps present and removed, 24 GHz) |
 | `make crossings` | each block's shortest testbench at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make sim` | runs the trim, stab, idle and model testbenches at tt and prints their figures |
-| `make compression` | the extracted macro's input 1 dB compression at tt, one 24 GHz transient per level, into data/compression.csv (about 30 minutes) |
+| `make compression` | the extracted macro's input 1 dB compression at tt, one 24 GHz transient per level, into data/compression.csv (about 50 minutes on three cores) |
 | `make plots` | redraws the datasheet's plots in doc/ from its own runs, the wake testbench among them (about 20 minutes) |
 | `make leakage` | the power-down current of each block at 125 C |
 | `make noise` | the added noise at 24 GHz split by element at tt and ss_hot, at the trimmed code, into data/noise_split.csv |
