@@ -38,22 +38,28 @@ vport4 portn 0 dc 0 ac 0 portnum 4 z0 50
 .control
 set wr_vecnames
 set wr_singlescale
+* the code pins are set by altering their sources' levels, which each sp's own operating
+* point takes up; a reset, which reloads the whole deck, cost about 1.7 s a code
+let vhigh = @v.xsupply.vsupply[dc]
 foreach g 0 1 2 3
-  let on1 = $g >= 1
-  let on2 = $g >= 2
-  let on3 = $g >= 3
+  let on1 = vhigh*($g >= 1)
+  let on2 = vhigh*($g >= 2)
+  let on3 = vhigh*($g >= 3)
   foreach b3 0 1
     foreach b2 0 1
       foreach b1 0 1
         foreach b0 0 1
-          alterparam g1 = $&on1
-          alterparam g2 = $&on2
-          alterparam g3 = $&on3
-          alterparam t3 = $b3
-          alterparam t2 = $b2
-          alterparam t1 = $b1
-          alterparam t0 = $b0
-          reset
+          let l3 = vhigh*$b3
+          let l2 = vhigh*$b2
+          let l1 = vhigh*$b1
+          let l0 = vhigh*$b0
+          alter vg1 dc = $&on1
+          alter vg2 dc = $&on2
+          alter vg3 dc = $&on3
+          alter vt3 dc = $&l3
+          alter vt2 dc = $&l2
+          alter vt1 dc = $&l1
+          alter vt0 dc = $&l0
 
           * an aborted sp makes no plot, and wrdata would write the last one under
           * this name. so each plot is destroyed once written, and an empty file,

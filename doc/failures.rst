@@ -382,3 +382,14 @@ point of its row where it is caught, through a project row of that point alone (
 the trimmed gain at ss_hot, and the stage-2 cascode-gate kick at tt, gain code 000 and trim 15,
 where a new parameter of the kick testbench runs one kick); all three are caught and the faults
 take 2.6 minutes. The supply rows no longer repeat ss_hot's points under the name ss_cold.
+
+The clean-clone CI run of commit d3c2382, with the faults aimed at one point each, took
+46 minutes on this machine (its sign-off of the macro 43 minutes beside the table check, the
+unit tests and the core's sign-off, against 37 minutes for the CI of commit d0a3c9a on the
+machine that lands commits). The stab testbench reloaded the whole deck with a reset for each of
+its 64 codes, about 1.7 s each; it now sets the code pins by altering their sources' levels,
+which each sp's own operating point takes up, and a point takes 43 s instead of 128 s with the
+same S-parameters to 1e-8 (tt) and the same least mu at ss_cold. The same change in the kick
+testbench, altering the kick sources' waveforms instead of a reset, was tried and not taken:
+after the first kick each transient started unsettled (the signal moved by 15 mV before the
+kick), so the kick testbench keeps its reset.
