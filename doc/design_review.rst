@@ -597,8 +597,8 @@ figures are at the trimmed code, gain code 000.
      - met
    * - CI on 8 cores, clean clone
      - 30 min, at most 40
-     - 41 minutes (the CI run of commit d0a3c9a); the faults now take 2.6 instead of 5.4 minutes of a run
-     - over the ceiling at d0a3c9a, see Design failures
+     - 40 minutes (the clean-clone CI run of commit ea478ae on this machine, whose sign-off of the macro runs about 16% slower than that of the machine that lands commits); 41 minutes at commit d0a3c9a
+     - at the ceiling, over the 30 minute aim; see Design failures
 
 The supply current at ff, bcs passives, 1.32 V, 125 C and trim 15 rose from 16.99 to 18.12 mA
 with the matched reference, whose core branches carry 3.6 times iref (1.16 mA besides iref at

@@ -392,4 +392,6 @@ which each sp's own operating point takes up, and a point takes 43 s instead of 
 same S-parameters to 1e-8 (tt) and the same least mu at ss_cold. The same change in the kick
 testbench, altering the kick sources' waveforms instead of a reset, was tried and not taken:
 after the first kick each transient started unsettled (the signal moved by 15 mV before the
-kick), so the kick testbench keeps its reset.
+kick), so the kick testbench keeps its reset. The clean-clone CI run of commit
+ea478ae then took 40 minutes on this machine (the macro's spec check 2320 s instead of 2585 s,
+its faults 66 s, the core's spec check 260 s instead of 620 s).

@@ -80,9 +80,13 @@ clean-clone CI run of commit d0a3c9a ended SIGNOFF PASS on it again. Run L ended
 pending rows failing (band and the three noise rows) and its three circuit faults caught; it
 also reported gain_trimmed_mismatch, met, as still pending, and that row has left the list.
 The clean-clone CI run of commit d0a3c9a printed the same figures for the rows it shares with
-run L and took 41 minutes; later commits aim the planted faults at one point each, which cut the
-faults' share of a run from 5.4 to 2.6 minutes (Design failures, CI over its ceiling with the
-matched reference).
+run L and took 41 minutes. Since then the planted faults are aimed at one point each and the
+stab testbench no longer reloads its deck for each code (Design failures, CI over its ceiling
+with the matched reference). The clean-clone CI run of commit ea478ae on 8 cores with an empty
+HOME took 40 minutes on this machine (the macro's spec check 2320 s, its faults 66 s, the
+core's spec check 260 s), ended SIGNOFF OPEN for vga24 with only the pending rows failing and
+SIGNOFF PASS for vga_core, with the same figures as run L. The commit after it changes
+documents only.
 
 The trimmed gain at a sign-off corner is the trim table's own entry, because the table is
 generated on the process corners that CI judges, so those rows prove little about the
